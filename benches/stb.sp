@@ -1,0 +1,43 @@
+* Homeward-Rail loop stability
+.include ../ip/homeward_rail.spice
+
+.param iload=0 cdomain=0
+
+* SUPPLIES AND INPUTS
+vsup supply 0 {vdd}
+rsup supply vin 0.5
+ven enable 0 {vdd}
+ren enable en 1k
+vref reference 0 0.6
+rref reference vref 1k
+
+* LOOP AND LOAD
+xdut vin 0 en vref vout pg fb fbin homeward_rail_loop
+cpg pg 0 50f
+cdomain vout 0 {cdomain}
+iload vout 0 {iload}
+
+* LOOP BREAK
+* DC-closed and AC-open, with the injection on the amplifier side.
+lbreak fb fbin 1g
+cbreak fbin injection 1g
+vinjection injection 0 dc 0 ac 1
+
+* AMPLIFIER INPUT ON THE DIVIDER SIDE
+* An idle copy of the amplifier, with its own bias, loads fb as the real input does behind the break.
+xbias_replica vin 0 en enb_replica pb_replica nb_replica bias
+xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
+
+.control
+op
+let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
+let vout_op = v(vout)
+echo "ibias_ua = $&ibias_ua"
+echo "vout_op_v = $&vout_op"
+if ibias_ua gt 1
+  ac dec 50 10 1g
+  write stb.raw v(fb) v(fbin)
+end
+.endc
+
+.end

@@ -1,0 +1,76 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclass
+class Margins:
+    phase_margin_deg: float
+    gain_margin_db: float
+    crossings_hz: list = field(default_factory=list)
+    crossing_margins_deg: list = field(default_factory=list)
+    unity_hz: float = 0.0
+    dc_gain_db: float = 0.0
+    failing_hz: list = field(default_factory=list)
+
+
+def _interpolate(x, y, index, target):
+    """Log-frequency interpolation of y at the point where x passes target between index and index + 1."""
+    share = (target - x[index]) / (x[index + 1] - x[index])
+    return y[index] + share * (y[index + 1] - y[index])
+
+
+def margins(frequency, loop_gain):
+    """Phase and gain margin of a return ratio T (positive at low frequency for negative feedback).
+
+    The phase margin is the worst over every downward 0 dB crossing. Wherever the gain is at or above
+    0 dB as the phase passes -180 deg, the margin is 0 deg minus the excess gain in dB, so such a loop
+    always fails a positive limit.
+    """
+    frequency = np.real(np.asarray(frequency, dtype=complex))
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) < 3 or len(frequency) != len(loop_gain):
+        raise LoopError("need matching frequency and loop-gain vectors of three points or more")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise LoopError("frequency must rise and be positive")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise LoopError("loop gain holds zero or a value that is not finite")
+
+    gain_db = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if gain_db[0] <= 0:
+        raise LoopError(f"loop gain is {gain_db[0]:.1f} dB at the lowest frequency: the loop is open or broken")
+    if gain_db[-1] >= 0:
+        raise LoopError(f"loop gain is still {gain_db[-1]:.1f} dB at the highest frequency: sweep further")
+
+    logf = np.log10(frequency)
+    crossings, crossing_margins = [], []
+    for index in np.nonzero((gain_db[:-1] >= 0) & (gain_db[1:] < 0))[0]:
+        where = _interpolate(gain_db, logf, index, 0.0)
+        crossings.append(10 ** where)
+        crossing_margins.append(180 + _interpolate(logf, phase, index, where))
+
+    failing, gain_margins = [], []
+    for turn in range(-20, 21):
+        level = -180 + 360 * turn
+        passes = np.nonzero((phase[:-1] - level) * (phase[1:] - level) <= 0)[0]
+        for index in passes:
+            if phase[index] == phase[index + 1]:
+                continue
+            where = _interpolate(phase, logf, index, level)
+            gain_there = _interpolate(logf, gain_db, index, where)
+            if gain_there >= 0:
+                failing.append((10 ** where, gain_there))
+            else:
+                gain_margins.append(-gain_there)
+
+    worst = min(crossing_margins)
+    if failing:
+        worst = min(worst, min(-gain for _, gain in failing))
+    gain_margin = min(gain_margins) if gain_margins else -gain_db[-1]
+    return Margins(worst, gain_margin, crossings, crossing_margins, crossings[0], gain_db[0], [place for place, _ in failing])

@@ -1,0 +1,31 @@
+.subckt ea vin vss en pb nb ref fbin out
+
+* TAIL AND INPUT PAIR
+xtail tail pb vin vin sg13_hv_pmos w=16u l=4u ng=4           ; four pb units, 8 uA
+xin1 fold1 fbin tail tail sg13_hv_pmos w=24u l=3u ng=2       ; gm1 near 37 uS at 4 uA, 72 um2 for offset
+xin2 fold2 ref tail tail sg13_hv_pmos w=24u l=3u ng=2        ; matched to xin1
+
+* FOLD SINKS
+xsink1 fold1 nb vss vss sg13_hv_nmos w=18u l=12u ng=2        ; three nb units at long L, 216 um2 for offset
+xsink2 fold2 nb vss vss sg13_hv_nmos w=18u l=12u ng=2        ; matched to xsink1
+
+* NMOS CASCODES
+xcasn1 mirror vcn fold1 vss sg13_hv_nmos w=4u l=1u           ; low overdrive keeps the low swing near 0.5 V
+xcasn2 out vcn fold2 vss sg13_hv_nmos w=4u l=1u              ; as xcasn1
+
+* WIDE-SWING PMOS LOAD
+xload1 top1 mirror vin vin sg13_hv_pmos w=6u l=6u            ; 36 um2 for offset, low gm against gm1
+xload2 top2 mirror vin vin sg13_hv_pmos w=6u l=6u            ; matched to xload1
+xcasp1 mirror vcp top1 vin sg13_hv_pmos w=16u l=2u           ; low overdrive for the high swing
+xcasp2 out vcp top2 vin sg13_hv_pmos w=16u l=2u              ; as xcasp1
+
+* CASCODE BIAS
+xbiasp vcp vcp vin vin sg13_hv_pmos w=4u l=12u               ; leaves about 0.38 V across the loads
+xbiasp_sink vcp nb vss vss sg13_hv_nmos w=2u l=4u            ; one nb unit
+xbiasn vcn vcn vss vss sg13_hv_nmos w=2u l=14u               ; leaves about 0.35 V across the fold sinks
+xbiasn_source vcn pb vin vin sg13_hv_pmos w=4u l=4u          ; one pb unit
+
+* POWER-DOWN
+xoff out en vin vin sg13_hv_pmos w=2u l=0.4u                 ; small, since out is the Miller node
+
+.ends

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from homeward_rail.loop import LoopError, margins
+
+FREQUENCY = np.logspace(0, 10, 4001)
+
+
+def response(function):
+    return function(2j * np.pi * FREQUENCY)
+
+
+def two_pole(s, gain, first, second):
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_two_pole_loop_of_45_degrees():
+    first, second = 10.0, 1e6
+    gain = np.sqrt(2) * np.sqrt(1 + (second / first) ** 2)
+    expected = 135 - np.degrees(np.arctan(second / first))
+    found = margins(FREQUENCY, response(lambda s: two_pole(s, gain, first, second)))
+    assert found.phase_margin_deg == pytest.approx(expected, abs=0.05)
+    assert expected == pytest.approx(45, abs=0.01)
+    assert found.unity_hz == pytest.approx(second, rel=0.01)
+    assert len(found.crossings_hz) == 1
+
+
+def test_second_crossing_sets_the_margin():
+    def peaked(s):
+        resonance, quality = 2 * np.pi * 20e6, 4.0
+        shelf = 0.5 * resonance**2 / (s**2 + s * resonance / quality + resonance**2)
+        return two_pole(s, 1e3, 1e3, 200e6) + shelf
+
+    values = response(peaked)
+    found = margins(FREQUENCY, values)
+
+    magnitude = lambda f: abs(peaked(2j * np.pi * f)) - 1
+    grid = np.logspace(0, 10, 200001)
+    sign = np.sign(np.abs(peaked(2j * np.pi * grid)) - 1)
+    places = [brentq(magnitude, grid[i], grid[i + 1]) for i in np.nonzero(sign[:-1] > sign[1:])[0]]
+    phase = np.degrees(np.unwrap(np.angle(peaked(2j * np.pi * grid))))
+    expected = [180 + np.interp(np.log10(place), np.log10(grid), phase) for place in places]
+
+    assert len(places) >= 2
+    assert len(found.crossings_hz) == len(places)
+    assert found.crossings_hz == pytest.approx(places, rel=0.01)
+    assert found.crossing_margins_deg == pytest.approx(expected, abs=0.2)
+    assert found.phase_margin_deg == pytest.approx(min(expected), abs=0.2)
+    assert found.phase_margin_deg < found.crossing_margins_deg[0]
+
+
+def test_gain_above_unity_at_minus_180_fails():
+    def three_pole(s):
+        return 1e3 / (1 + s / (2 * np.pi * 1e3)) ** 3
+
+    found = margins(FREQUENCY, response(three_pole))
+    assert found.phase_margin_deg < 0
+    assert found.failing_hz
+
+
+def test_gain_margin_of_three_pole_loop():
+    def three_pole(s):
+        return 4 / (1 + s / (2 * np.pi * 1e3)) ** 3
+
+    found = margins(FREQUENCY, response(three_pole))
+    assert found.gain_margin_db == pytest.approx(20 * np.log10(8 / 4), abs=0.05)
+
+
+def test_open_loop_and_short_sweep_fail():
+    with pytest.raises(LoopError):
+        margins(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))
+    with pytest.raises(LoopError):
+        margins(FREQUENCY[:100], 1e6 / (1 + 1j * FREQUENCY[:100] / 1e3))
