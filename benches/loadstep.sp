@@ -27,6 +27,7 @@ let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 tran 2n 50u
+write loadstep.raw v(vout) v(pg)
 
 * STEP UP AND DOWN
 meas tran vout_before avg v(vout) from=8u to=10u

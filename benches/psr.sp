@@ -23,6 +23,7 @@ let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 ac dec 20 10 100meg
+write psr.raw v(vout) v(vin)
 let ratio_db = db(v(vout) / v(vin))
 meas ac psr_10_db find ratio_db at=10
 meas ac psr_100k_db find ratio_db at=100k

@@ -22,6 +22,7 @@ xload vout 0 set load_sink
 .control
 save v(vout) v(pg) v(vin) v(en) v(xdut.xloop.gate) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
 tran 2n 30u
+write wakeup.raw v(vout) v(pg) v(en) v(xdut.xloop.gate)
 
 * BIAS GUARD
 meas tran ibleed_off avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=0.5u to=1.5u
