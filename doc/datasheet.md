@@ -1,0 +1,133 @@
+# Homeward-Rail datasheet
+
+Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2 for an always-on sensor domain. It regulates a 2.5 to 3.3 V input to 1.2 V for loads of 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and PG reports regulation, so firmware can duty-cycle the domain.
+
+Every figure in this document comes from the schematic netlist in ip/, simulated in ngspice 45 with the kit's corner models, unless it says otherwise. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
+
+## Design
+
+The loop is the published three-stage capless regulator. A PMOS-input folded-cascode error amplifier drives a PMOS source follower, which drives a multi-finger PMOS pass device. Miller compensation runs from the amplifier output to VOUT through a series nulling resistor, and an always-on bleed of 30 uA keeps the light-load output pole in a known place. A continuous-time comparator with hysteresis drives PG.
+
+```
+ VIN ──┬───────────┬──────────────┬───────────────┐
+       │ bias      │ EA           │ buffer        │ pass (PMOS, 3072 um)
+  EN ──┤ beta-mult ├─pb,nb─► ref ─┤ out ─► in ────┤ gate ──────────┐
+       │ +start-up │        fbin ─┤   │  +pull-up  │                │
+       └───────────┘              │   └── Cc ── Rz ─────────────────┴── VOUT ──┬── Cout 150 pF
+  VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 30 uA
+  PG ◄── pgood ◄── pgr, pgf ◄── divider                                           └── load
+```
+
+We changed four things from the 130 nm, 2.7 V, 50 mA original that the reference notes describe:
+
+- Every device is sg13_hv, because the input reaches 3.3 V.
+- The load is 10 mA and the on-chip output capacitance 150 pF, scaled to this domain. The pass device and the bleed shrink with the load, and the output pole at zero load sits near 1 MHz.
+- The amplifier is a folded cascode and the buffer a PMOS follower, so the pass gate can rise to within a few hundred millivolts of VIN at light load. An NMOS follower, as in the original, would stop a threshold below the amplifier output.
+- An enable path pulls the pass gate and the amplifier output to VIN and turns every bias off, for duty-cycled use. PG is held low after each enable until the pass device conducts, so a quick re-enable gives one clean PG edge.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 2.5 to 3.3 V | input rail, and the supply of every block |
+| VSS | ground | 0 V | substrate and return |
+| EN | input | CMOS to VIN | high regulates, low powers down; it must be driven to the VIN level |
+| VREF | input | 0.6 V | reference from the chip's bandgap; draws only gate leakage |
+| VOUT | output | 1.2 V, 0 to 10 mA | regulated rail, at 0 V in power-down; at most 100 pF of domain capacitance |
+| PG | output | CMOS to VIN | high while VOUT is regulated; low in power-down |
+
+The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, local decoupling). More than that lowers the light-load output pole too far: 500 pF more leaves 30.5 deg of phase margin at fast_hot with no load.
+
+## Blocks
+
+| Block | Main devices | Current at tt |
+|---|---|---|
+| bias | beta multiplier, unit PMOS 4/4 um and NMOS 2/4 um, rppd 4 x 64 um, DC start-up trickle | 4.4 uA |
+| ea | tail 8 uA, input pair 2 x 24/3 um, fold sinks 18/12 um, wide-swing PMOS cascode load | 16.9 uA |
+| buffer | PMOS follower 40/0.4 um on its own n-well, ten pb units | 19.8 uA |
+| miller | Rz 15.7 kOhm (rppd 1/61 um), Cc 4.0 pF (cap_cmim 51.6 um square) | none |
+| divider | 26 rppd units of 9.2 kOhm, fb at 13/26, pgr at 14/26, pgf at 16/26, a dummy at each end | 5.0 uA |
+| pass | 12 instances of sg13_hv_pmos 256/0.4 um in 32 fingers, 3072 um in all | load |
+| bleed | sg13_hv_nmos 30/4 um, 15 nb units | 30.1 uA |
+| cout | 18 cap_cmim units of 74.5 um square, 99,900 um2, 150 pF | none |
+| pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
+
+The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. It measures 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
+
+## Normal operation
+
+The amplifier compares fb, half of VOUT, with VREF. The follower shifts the amplifier output up by 0.6 to 0.8 V onto the pass gate, and the pass device supplies the load. The loop crosses unity gain at 0.54 to 0.89 MHz, with the nulling zero about four times higher, and the inner loop through the follower and the pass device is damped by Rz.
+
+PG rises when VOUT passes about 93.7% of 1.2 V, measured on the 14/26 tap, and falls only when VOUT drops to about 0.97 V, measured on the 16/26 tap. An undershoot inside the specification therefore never drops PG.
+
+## Power-down and wake-up
+
+With EN low, pb is pulled to VIN and nb to VSS, so every current source is off. The amplifier output and the pass gate are pulled to VIN, VOUT falls to 0 V through the divider and the load, and PG is low. The input current is then leakage, at most 74 nA at fast_hot.
+
+When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output down until the pass conducts, and VOUT ramps at the slew rate set by Cc. PG is held low until a replica of the pass device conducts about 10 uA, then follows its comparator. VOUT is within 2% with PG high 1.6 to 3.7 us after EN rises at 1 mA.
+
+## Electrical characteristics
+
+The table is spec/table.md of a whole `signoff run signoff/homeward_rail.toml` of commit e774ce3, on the schematic at tt, slow_cold and fast_hot (see the README for the corners). Every figure in it is from the schematic. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit wakes, regulates and flags power-good, typical corner | at most 3 | 0.0044167 | % | tt | 0.0044167 | 0.0044167 | met on the schematic |
+| Whole circuit wakes, regulates and flags power-good, every corner | at most 3 | 0.007 | % | slow_cold | 0.0025833 | 0.007 | met on the schematic |
+| Loop phase margin at 0, 0.1, 1 and 10 mA | at least 45 | 59.833 | deg | fast_hot iload=0 | 59.833 | 99.313 | met on the schematic |
+| Undershoot, 0.1 to 10 mA step with 1 us edges | at most 150 | 96.554 | mV | fast_hot ihigh=10m ilow=0.1m tedge=1u | 87.205 | 96.554 | met on the schematic |
+| Wake-up from EN to Vout within 2% with power-good high, 1 mA | at most 10 | 3.6962 | us | slow_cold iload=1m | 1.6371 | 3.6962 | met on the schematic |
+| Wake-up within 5 us (stretch) | at most 5 | 3.6962 | us | slow_cold iload=1m | 1.6371 | 3.6962 | met on the schematic (stretch) |
+| Lowest Vout over load and line, every corner | at least 1.164 | 1.1999 | V | slow_cold vdd=2.5 | 1.1999 | 1.2 | met on the schematic |
+| Highest Vout over load and line, every corner | at most 1.236 | 1.2 | V | fast_hot vdd=2.5 | 1.2 | 1.2 | met on the schematic |
+| Lowest Vout over load with mismatch, mean - 3 sigma | at least 1.164 | 1.1908 | V | fast_hot, 3sigma of 20 samples | 1.1908 | 1.2083 | met on the schematic |
+| Highest Vout over load with mismatch, mean + 3 sigma | at most 1.236 | 1.2084 | V | fast_hot, 3sigma of 20 samples | 1.1909 | 1.2084 | met on the schematic |
+| PSR at 1 kHz, 10 mA | at most -36 | -55.744 | dB | slow_cold iload=10m | -58.607 | -55.744 | met on the schematic |
+| PSR at 1 MHz, 10 mA (stretch) | at most -20 | -3.0734 | dB | slow_cold iload=10m | -3.5964 | -3.0734 | missed on the schematic (stretch) |
+| Quiescent input current at zero load, bleed included | at most 100 | 81.052 | uA | tt iload=0 | 81.052 | 81.052 | met on the schematic |
+| Power-down input current at 3.3 V and 85 C | at most 1 | 0.07398 | uA | fast_hot temp=85 vdd=3.3 | 0.0047606 | 0.07398 | met on the schematic |
+| Beta-multiplier start-up, EN to 90% of final current, worst of first start and restart | at most 5 | 1.9163 | us | slow_cold | 1.0504 | 1.9163 | met on the schematic |
+| Error-amplifier output high swing, distance below VIN, loaded by the buffer | at most 0.4 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Pass-device current at 1.0 V source-gate voltage and 1.3 V source-drain voltage | at least 10 | 12.296 | mA | slow_cold | 12.296 | 12.296 | met on the schematic |
+| Model undershoot against transistors, 0.1 to 10 mA with 1 us edges | at most 20 |  | % |  |  |  | not measured |
+| PG rises exactly once after a short power-down | at least 1, at most 1 | 1 |  | tt iload=0 toff=0.2u | 1 | 1 | met on the schematic |
+| Lowest VOUT once PG is high after a short power-down | at least 1 | 1.1814 | V | slow_cold iload=10m toff=0.2u | 1.1814 | 1.1987 | met on the schematic |
+| PG stays high through the 0.1 to 10 mA load step | at most 0 | 0 |  | tt ihigh=10m ilow=0.1m tedge=1u | 0 | 0 | met on the schematic |
+| PG rising threshold as a share of 1.2 V | at least 91, at most 95 | 93.776 | % | fast_hot | 93.603 | 93.776 | met on the schematic |
+| PG falling threshold | at most 1 | 0.96881 | V | slow_cold | 0.9674 | 0.96881 | met on the schematic |
+| Amplifier input-referred offset, mean and 3 sigma | at least -7, at most 7 | 2.9743 | mV | tt, 3sigma of 20 samples | -2.8008 | 2.9743 | met on the schematic |
+| Second to first ring swing after a 10 to 10.5 mA step in 10 ns | at most 0.25 | 0.1593 |  | slow_cold ihigh=10m istep=0.5m tedge=10n | 0.154 | 0.1593 | met on the schematic |
+| Loop phase margin at 0, 0.1, 1 and 10 mA with 100 pF of domain capacitance | at least 45 | 48.014 | deg | fast_hot cdomain=100p iload=0 | 48.014 | 98.965 | met on the schematic |
+| Undershoot, 0.1 to 10 mA in 1 us, with 100 pF of domain capacitance | at most 150 | 102.26 | mV | fast_hot cdomain=100p ihigh=10m ilow=0.1m tedge=1u | 89.907 | 102.26 | met on the schematic |
+| Wake-up at 1 mA with 100 pF of domain capacitance | at most 10 | 3.6914 | us | slow_cold cdomain=100p iload=1m | 1.6299 | 3.6914 | met on the schematic |
+
+## Curves
+
+The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr benches through `signoff sim` on the schematic and draws them with homeward_rail/plots.py.
+
+![Loop gain at tt](loop_gain.png)
+
+![Load step at every corner](load_step.png)
+
+![Wake-up at every corner](wake_up.png)
+
+![Supply rejection at every corner](psr.png)
+
+## Runs outside the corners
+
+The function and stb benches were run once at the crossings of the specification's ranges, through `signoff sim` with `--at vdd`, and with the passive corners swapped by editing the model sections of the deck that signoff wrote:
+
+| Case | vout_error_pct | Phase margin at 0 mA |
+|---|---|---|
+| ff, 85 C, 2.5 V, bcs passives | 0.0031% | 59.8 deg |
+| ss, -20 C, 3.3 V, wcs passives | 0.0056% | 63.5 deg |
+| ss, -20 C, 2.5 V, bcs passives | 0.0061% | 63.6 deg |
+| ff, 85 C, 3.3 V, wcs passives | 0.0038% | 59.8 deg |
+
+Each block's own bench was also run at these crossings with plain ngspice while it was designed, and every block kept working. Mismatch has been run on the dcreg and ea benches only.
+
+## Known limits
+
+- PSR at 1 MHz is -3.1 to -3.6 dB against the stretch goal of -20 dB. 1 MHz lies above the loop's unity gain.
+- Undershoot is 87 to 97 mV, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
+- The operating point of the benches that start in power-down converges at slow_cold only through ngspice's transient fallback. Their figures are read after EN rises, from the transient.
