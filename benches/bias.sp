@@ -67,7 +67,7 @@ echo "ibias_ua = $&ibias_ua"
 echo "ibias_restart_ua = $&ibias_restart_ua"
 
 * The start figures rest on both final currents, so they are printed only when the bias lives.
-if ibias_ua > 1 & ibias_restart_ua > 1
+if ibias_ua gt 1 & ibias_restart_ua gt 1
   let start_us = max(start_first_us, start_restart_us)
   echo "start_first_us = $&start_first_us"
   echo "start_restart_us = $&start_restart_us"

@@ -67,7 +67,7 @@ let ibias_run_ua = ibias_run_avg * 1e6
 echo "ibias_run_ua = $&ibias_run_ua"
 
 * The figures rest on a live bias, in the operating point and after EN rises.
-if $ibias_value > 1 & ibias_run_ua > 1
+if $ibias_value gt 1 & ibias_run_ua gt 1
   let headroom_v = vin_settled - out_highest
   let offset_mv = offset_avg * 1000
   echo "gain_db = $gain_value"
