@@ -55,7 +55,7 @@ make         # the function bench at tt, printing its figures
 make test    # pytest, then the whole signoff run
 ```
 
-A whole `signoff run` took 685 s on two cores (`taskset -c 0,1 signoff run signoff/homeward_rail.toml -j 2`, commit e774ce3). On eight cores the same run takes about 3 minutes.
+A whole `signoff run` took 685 s on two cores (`taskset -c 0,1 signoff run signoff/homeward_rail.toml -j 2`, commit e774ce3). On eight cores, `bash .ci/run` on a clean clone took 222 s in all, 192 s of it in the spec check.
 
 While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ from the schematic at every corner.
 
