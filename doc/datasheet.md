@@ -2,7 +2,7 @@
 
 Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2 for an always-on sensor domain. It regulates a 2.5 to 3.3 V input to 1.2 V for loads of 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and PG reports regulation, so firmware can duty-cycle the domain.
 
-Every figure in this document comes from the schematic netlist in ip/, simulated in ngspice 45 with the kit's corner models, unless it says otherwise. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
+Every figure in this document comes from the schematic netlist in ip/, simulated in ngspice 45 with the kit's corner models. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. Unless a section names another run, the figures come from the whole `signoff run` of commit e774ce3 whose table is under Electrical characteristics.
 
 ## Design
 
@@ -40,6 +40,8 @@ The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, lo
 
 ## Blocks
 
+The block currents are the shares that the iq bench prints at tt. The divider and pgood currents come from their own benches (outstage and pgood) at tt.
+
 | Block | Main devices | Current at tt |
 |---|---|---|
 | bias | beta multiplier, unit PMOS 4/4 um and NMOS 2/4 um, rppd 4 x 64 um, DC start-up trickle | 4.4 uA |
@@ -52,7 +54,7 @@ The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, lo
 | cout | 18 cap_cmim units of 74.5 um square, 99,900 um2, 150 pF | none |
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
 
-The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. It measures 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
+The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. The outstage bench, run with plain ngspice while the block was designed, measured 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
 
 ## Normal operation
 
