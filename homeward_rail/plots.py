@@ -8,6 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from .raw import read
+from .stb import loop_gain as return_ratio
 
 BUILD = Path("build/signoff")
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -31,9 +32,7 @@ def finish(figure, path):
 def loop_gain(folder):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
     for load in ["0", "0.1m", "1m", "10m"]:
-        vectors = read(run_folder("stb", f"tt_cdomain_0.0_iload_{load}") / "stb.raw", ["frequency", "v(fb)", "v(fbin)"])
-        frequency = np.real(vectors["frequency"])
-        gain = -vectors["v(fb)"] / vectors["v(fbin)"]
+        frequency, gain = return_ratio(run_folder("stb", f"tt_cdomain_0.0_iload_{load}") / "stb.raw")
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=f"{load}A".replace("0A", "0 A"))
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
     magnitude.axhline(0, color="0.5", linewidth=0.8)
