@@ -2,8 +2,11 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 CONFIG := signoff/homeward_rail.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))))
 
-.PHONY: all function test pytest signoff sim plots clean
+.PHONY: all function test pytest signoff sim plots layout clean
 
 all: function
 
@@ -34,6 +37,17 @@ plots: $(VENV)/done
 	signoff sim $(CONFIG) wakeup --corner tt,slow_cold,fast_hot --at cdomain=0
 	signoff sim $(CONFIG) psr --corner tt,slow_cold,fast_hot
 	$(VENV)/bin/python -m homeward_rail.plots doc
+
+# DRAWN CORE
+# Each cell is drawn in its own folder, since Magic leaves its generated subcells beside the script's output.
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/layout/$*/$*.gds
+	$(KLAYOUT_PYTHON) layout/finish_gds.py build/layout/$*/$*.gds $@
 
 clean:
 	rm -rf build spec
