@@ -31,6 +31,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Substrate tie, pSD diffusion under Metal1 with contacts along its middle
+proc tie {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
 # PORTS
 # A port is a label on metal paint of the top cell.
 proc pin {name layer x1 y1 x2 y2 index} {
