@@ -35,12 +35,10 @@ proc via2 {x y} { via via2 metal2 metal3 $x $y }
 # over the PMOS row. A terminal reaches its track on metal1, and each track is drawn last, over
 # the span of its vias.
 array set track {
-    low,src 11.0  low,enb 11.8  low,kick 12.6  low,nb 13.4  low,pb 14.2
+    low,src 11.0  low,kick 11.8 low,enb 12.6  low,nb 13.4  low,pb 14.2
     mid,nb 18.4   mid,kick 19.2 mid,enb 20.0  mid,en 20.8  mid,pb 21.6
-    high,pb 28.0  high,nb 28.8  high,kick 29.6 high,enb 30.4
+    high,kick 28.0 high,pb 28.8 high,nb 29.6  high,enb 30.4
 }
-array set riser {pb 56.0 nb 57.0 kick 58.0 enb 59.0}
-set en_end 61.0
 
 proc reach {channel net x} {
     global reaches
@@ -133,8 +131,8 @@ device xmp2 sg13_hv_pmos [expr {$centre + 0.5}] $pbase w 4 l 4 {*}$gate_bottom
 device xmi1 sg13_hv_pmos [expr {$centre + 9.0}] $pbase w 1 l 0.5 {*}$gate_bottom
 device xmpu sg13_hv_pmos [expr {$centre + 12.0}] $pbase w 2 l 0.5 {*}$gate_bottom
 
-# Start-up trickle, above the well tap
-device xms1 sg13_hv_pmos 2.0 32.83 w 0.3 l 60 {*}$gate_top
+# Start-up trickle, above the well tap, drain on the right
+turned xms1 sg13_hv_pmos h 2.0 32.83 w 0.3 l 60 {*}$gate_top
 
 # RESISTOR WIRING
 # Series jumpers on metal2, over the rings' metal1
@@ -194,12 +192,12 @@ source_down xmnd/S
 gate xmnd/G mid enb
 
 # WELL TAP
-# The tap starts right of the trickle's drain, whose metal1 passes it on the left.
+# The tap ends left of the trickle's drain, whose metal1 passes it on the right.
 set tap_bottom 31.2
 set tap_top 32.2
 set tap_middle [expr {($tap_bottom + $tap_top) / 2}]
-set tap_left 4.0
-set tap_right [expr {[lindex [spot xms1/S] 0] + 0.5}]
+set tap_left [expr {[lindex [spot xms1/S] 0] - 0.5}]
+set tap_right [expr {[lindex [spot xms1/D] 0] - 0.7}]
 rect hvnsd $tap_left $tap_bottom $tap_right $tap_top
 rect metal1 [expr {$tap_left + 0.1}] [expr {$tap_middle - 0.3}] [expr {$tap_right - 0.1}] [expr {$tap_middle + 0.3}]
 rect hvnsc [expr {$tap_left + 0.2}] [expr {$tap_middle - 0.2}] [expr {$tap_right - 0.2}] [expr {$tap_middle + 0.2}]
@@ -233,21 +231,20 @@ drop [list $x $y] high kick [expr {$y - 0.08}]
 lassign [spot xms1/S] x y
 vwire metal1 $x [expr {$y - 0.08}] $tap_middle
 
-# Gate over the top, down left of the drain
-lassign [spot xms1/G] - gate_y
-set corner [expr {$gate_y + 0.65}]
-set outside [expr {[lindex [spot xms1/D] 0] - 0.8}]
-vwire metal1 [expr {$outside + 1.5}] [expr {$gate_y + 0.07}] $corner
-hwire metal1 $outside [expr {$outside + 1.5}] $corner
-drop [list $outside $corner] high enb
-
 # WELL
-# It reaches 0.77 um past the tap's right end (NW.e1 asks 0.62 around a thick-oxide tap).
+# It reaches 0.77 um past the tap's left end (NW.e1 asks 0.62 around a thick-oxide tap).
 lassign [extent xms1] well_left - well_right well_top
 rect nwell [expr {$well_left - 0.5}] $pbase [expr {$well_right + 0.5}] [expr {$well_top + 0.6}]
 
 # RISERS
-# Metal3, right of both rows, one a net through all three channels
+# Metal3 joins a net's three channels inside the span of its terminals, so that the tracks
+# stay short. kick is charged by the trickle alone, and its wiring added 0.27 us to the
+# start-up at slow_cold while it ran beside enb across the cell.
+array set riser [list \
+    pb [expr {$centre + 7.7}] \
+    nb [expr {$centre + 1.6}] \
+    kick [expr {[lindex [extent xms4] 0] - 0.75}] \
+    enb [expr {[lindex [extent xmnd] 0] - 0.6}]]
 foreach net {pb nb kick enb} {
     vwire metal3 $riser($net) $track(low,$net) $track(high,$net)
     foreach channel {low mid high} {
@@ -255,6 +252,14 @@ foreach net {pb nb kick enb} {
         reach $channel $net $riser($net)
     }
 }
+
+# The trickle's gate is reached from above, through its strip.
+lassign [spot xms1/G] - gate_y
+vwire metal3 $riser(enb) $track(high,enb) $gate_y
+via1 $riser(enb) $gate_y
+via2 $riser(enb) $gate_y
+
+set en_end [expr {[lindex [extent xmnd] 2] + 1.0}]
 reach mid en $en_end
 
 # TRACKS
