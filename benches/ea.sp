@@ -20,13 +20,13 @@ xpsense psense pb vin vin sg13_hv_pmos w=4u l=4u
 vpsense psense 0 1.2
 
 * SWING
-* fbin is held 0.3 V above ref, so out runs to its highest level.
-voverdrive overdrive 0 0.9
-roverdrive overdrive fbin_high 1k
-xswing vin 0 en pb nb ref fbin_high out_high ea
-xbuffer_high vin 0 en pb out_high gate_high buffer
-xpass_high drain_high gate_high vin vin sg13_hv_pmos w=3000u l=0.4u ng=100
-rload_high drain_high 0 1.2k
+* The input difference is swept at DC with the amplifier loaded by the buffer, a pass device and
+* a 1 mA load, so out covers its whole range in a few millivolts of input.
+vdifference fbin_swing ref dc 0
+xswing vin 0 en pb nb ref fbin_swing out_swing ea
+xbuffer_swing vin 0 en pb out_swing gate_swing buffer
+xpass_swing drain_swing gate_swing vin vin sg13_hv_pmos w=3000u l=0.4u ng=100
+rload_swing drain_swing 0 1.2k
 
 * OFFSET
 * The loop is closed through the buffer, a pass device and an exact 1:2 divider, so out sits at
@@ -42,12 +42,16 @@ rtop vout fbin 120k
 rbottom fbin 0 120k
 
 .control
-save v(vin) v(ref) v(fbin) v(out) v(vout) v(out_high) i(vpsense) i(vsense)
+save v(vin) v(ref) v(fbin) v(out) v(vout) v(out_swing) i(vpsense) i(vsense)
 
 * OPERATING POINT AND GAIN
 op
 let ibias_ua = abs(i(vpsense)) * 1e6
 let iea_ua = abs(i(vsense)) * 1e6
+let vin_op = v(vin)
+let target_op = vin_op - 0.4
+set vin_value = $&vin_op
+set target_value = $&target_op
 echo "ibias_ua = $&ibias_ua"
 echo "iea_ua = $&iea_ua"
 set ibias_value = $&ibias_ua
@@ -55,23 +59,42 @@ ac lin 1 1 1
 let gain = db(abs(v(out) / (v(ref) - v(fbin))))
 set gain_value = $&gain
 
-* SWING AND OFFSET AFTER EN RISES
+* HIGH SWING
+* A coarse sweep finds the input difference that puts out at VIN - 0.4 V, and a fine one around it
+* reads the loaded gain. The highest out where that gain is still 60 dB sets the headroom.
+dc vdifference -40m 40m 100u
+meas dc difference_at_target when v(out_swing)=$target_value rise=1
+let fine_start = difference_at_target - 4m
+let fine_stop = difference_at_target + 1m
+set fine_start_value = $&fine_start
+set fine_stop_value = $&fine_stop
+dc vdifference $fine_start_value $fine_stop_value 2u
+let loaded_gain = deriv(v(out_swing))
+let passing = loaded_gain ge 1000
+let out_highest = vecmax(v(out_swing) * passing)
+let headroom = $vin_value - out_highest
+set headroom_value = $&headroom
+let out_values = v(out_swing)
+meas dc gain_at_target find loaded_gain when out_values=$target_value rise=1
+let gain_target_db = db(gain_at_target)
+let gain_peak_db = db(vecmax(loaded_gain))
+echo "gain_peak_db = $&gain_peak_db"
+echo "gain_target_db = $&gain_target_db"
+
+* OFFSET AFTER EN RISES
 tran 10n 30u
 let offset = v(fbin) - v(ref)
 let ibias_run = abs(i(vpsense))
 meas tran ibias_run_avg avg ibias_run from=25u to=30u
-meas tran vin_settled avg v(vin) from=25u to=30u
-meas tran out_highest max v(out_high) from=20u to=30u
 meas tran offset_avg avg offset from=25u to=30u
 let ibias_run_ua = ibias_run_avg * 1e6
 echo "ibias_run_ua = $&ibias_run_ua"
 
 * The figures rest on a live bias, in the operating point and after EN rises.
 if $ibias_value gt 1 & ibias_run_ua gt 1
-  let headroom_v = vin_settled - out_highest
   let offset_mv = offset_avg * 1000
   echo "gain_db = $gain_value"
-  echo "headroom_v = $&headroom_v"
+  echo "headroom_v = $headroom_value"
   echo "offset_mv = $&offset_mv"
 end
 .endc

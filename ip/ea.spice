@@ -14,13 +14,13 @@ xcasn1 mirror vcn fold1 vss sg13_hv_nmos w=4u l=1u           ; low overdrive kee
 xcasn2 out vcn fold2 vss sg13_hv_nmos w=4u l=1u              ; as xcasn1
 
 * WIDE-SWING PMOS LOAD
-xload1 top1 mirror vin vin sg13_hv_pmos w=6u l=6u            ; 36 um2 for offset, low gm against gm1
-xload2 top2 mirror vin vin sg13_hv_pmos w=6u l=6u            ; matched to xload1
-xcasp1 mirror vcp top1 vin sg13_hv_pmos w=16u l=2u           ; low overdrive for the high swing
-xcasp2 out vcp top2 vin sg13_hv_pmos w=16u l=2u              ; as xcasp1
+xload1 top1 mirror vin vin sg13_hv_pmos w=32u l=2u ng=4      ; near weak inversion, saturated with 0.15 V across it; 64 um2 for offset
+xload2 top2 mirror vin vin sg13_hv_pmos w=32u l=2u ng=4      ; matched to xload1
+xcasp1 mirror vcp top1 vin sg13_hv_pmos w=40u l=1u ng=4      ; weak inversion, so out reaches VIN - 0.32 V with 60 dB of gain at fast_hot
+xcasp2 out vcp top2 vin sg13_hv_pmos w=40u l=1u ng=4         ; as xcasp1
 
 * CASCODE BIAS
-xbiasp vcp vcp vin vin sg13_hv_pmos w=4u l=12u               ; leaves about 0.38 V across the loads
+xbiasp vcp vcp vin vin sg13_hv_pmos w=4u l=2u                ; leaves 0.2 to 0.25 V across the loads
 xbiasp_sink vcp nb vss vss sg13_hv_nmos w=2u l=4u            ; one nb unit
 xbiasn vcn vcn vss vss sg13_hv_nmos w=2u l=14u               ; leaves about 0.35 V across the fold sinks
 xbiasn_source vcn pb vin vin sg13_hv_pmos w=4u l=4u          ; one pb unit
