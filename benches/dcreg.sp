@@ -16,7 +16,7 @@ iload vout 0 dc 0
 
 .control
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
+let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua

@@ -26,8 +26,8 @@ tran 5n 55u
 * BIAS GUARD
 meas tran ibleed_off avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=0.5u to=1.5u
 meas tran ibleed_on avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=17u to=20u
-let ibias_off_ua = abs(ibleed_off) / 15 * 1e6
-let ibias_ua = abs(ibleed_on) / 15 * 1e6
+let ibias_off_ua = abs(ibleed_off) / 20 * 1e6
+let ibias_ua = abs(ibleed_on) / 20 * 1e6
 echo "ibias_off_ua = $&ibias_off_ua"
 echo "ibias_ua = $&ibias_ua"
 

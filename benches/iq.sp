@@ -40,7 +40,7 @@ tran 10n 20u
 meas tran ibleed avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=10u to=20u
 meas tran isupply avg i(vsup) from=10u to=20u
 meas tran vout_avg avg v(vout) from=10u to=20u
-let ibias_ua = abs(ibleed) / 15 * 1e6
+let ibias_ua = abs(ibleed) / 20 * 1e6
 let bleed_ua = abs(ibleed) * 1e6
 echo "ibias_ua = $&ibias_ua"
 echo "bleed_ua = $&bleed_ua"

@@ -23,7 +23,7 @@ xload vout 0 set load_sink
 .control
 save v(vout) v(pg) v(vin) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
+let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 tran 2n 50u
@@ -37,7 +37,6 @@ meas tran vout_highest max v(vout) from=30u to=50u
 let undershoot_mv = (vout_before - vout_lowest) * 1000
 let overshoot_mv = (vout_highest - vout_high) * 1000
 let load_reg_mv = (vout_before - vout_high) * 1000
-echo "overshoot_mv = $&overshoot_mv"
 echo "load_reg_mv = $&load_reg_mv"
 
 * PG FALLING EDGES
@@ -60,6 +59,7 @@ let pg_drops = pg_falls + (pg_lowest lt half)
 echo "pg_drops = $&pg_drops"
 if $ibias_op gt 1
   echo "undershoot_mv = $&undershoot_mv"
+  echo "overshoot_mv = $&overshoot_mv"
 end
 .endc
 

@@ -25,7 +25,7 @@ meas tran ibleed avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=10u to=2
 meas tran isupply avg i(vsup) from=10u to=20u
 meas tran vout_max max v(vout) from=10u to=20u
 meas tran pg_max max v(pg) from=10u to=20u
-let ibias_off_ua = abs(ibleed) / 15 * 1e6
+let ibias_off_ua = abs(ibleed) / 20 * 1e6
 echo "ibias_off_ua = $&ibias_off_ua"
 let ipd = abs(isupply) * 1e6
 if ibias_off_ua lt 0.1

@@ -19,7 +19,7 @@ rload vout 0 {1.2/iload}
 
 .control
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
+let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 ac dec 20 10 100meg

@@ -22,7 +22,7 @@ xload vout 0 set load_sink
 .control
 save v(vout) v(pg) v(vin) v(en) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
+let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 tran 2n 40u

@@ -30,7 +30,7 @@ xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
 .control
 op
-let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
+let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 echo "vout_op_v = $&vout_op"

@@ -27,8 +27,8 @@ write wakeup.raw v(vout) v(pg) v(en) v(xdut.xloop.gate)
 * BIAS GUARD
 meas tran ibleed_off avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=0.5u to=1.5u
 meas tran ibleed_on avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=25u to=30u
-let ibias_off_ua = abs(ibleed_off) / 15 * 1e6
-let ibias_ua = abs(ibleed_on) / 15 * 1e6
+let ibias_off_ua = abs(ibleed_off) / 20 * 1e6
+let ibias_ua = abs(ibleed_on) / 20 * 1e6
 echo "ibias_off_ua = $&ibias_off_ua"
 echo "ibias_ua = $&ibias_ua"
 

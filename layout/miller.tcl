@@ -4,13 +4,13 @@ start_cell miller
 
 # DEVICES
 # Magic's cap_cmim generator stops at 30 um a side, while the kit's rule MIM.g allows 5,625 um2 a
-# device, so its limits are raised to draw Cc as the schematic's single 51.6 um square.
+# device, so its limits are raised to draw Cc as the schematic's single 46.2 um square.
 set rz_x -6.0
 set base 2.0
 set rz_length 61.0
 set rz_head [expr {$rz_length + 0.86}]
 device rz rppd $rz_x $base w 1 l $rz_length bar 0 guard 0
-device cc cap_cmim 0 $base w 51.6 l 51.6 wmax 51.6 lmax 51.6
+device cc cap_cmim 0 $base w 46.2 l 46.2 wmax 46.2 lmax 46.2
 lassign [extent cc] cc_left cc_bottom cc_right cc_top
 
 # MIDDLE NODE

@@ -10,7 +10,7 @@ The circuit is the three-stage capless regulator: a PMOS-input folded-cascode er
   EN ──┤ beta-mult ├─pb,nb─► ref ─┤ out ─► in ────┤ gate ──────────┐
        │ +start-up │        fbin ─┤   │  +pull-up  │                │
        └───────────┘              │   └── Cc ── Rz ─────────────────┴── VOUT ──┬── Cout 150 pF
-  VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 30 uA
+  VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 40 uA
   PG ◄── pgood ◄── pgr, pgf ◄── divider                                           └── load
 ```
 

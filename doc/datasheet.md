@@ -6,7 +6,7 @@ Every figure in this document comes from the schematic netlist in ip/, simulated
 
 ## Design
 
-The loop is the published three-stage capless regulator. A PMOS-input folded-cascode error amplifier drives a PMOS source follower, which drives a multi-finger PMOS pass device. Miller compensation runs from the amplifier output to VOUT through a series nulling resistor, and an always-on bleed of 30 uA keeps the light-load output pole in a known place. A continuous-time comparator with hysteresis drives PG.
+The loop is the published three-stage capless regulator. A PMOS-input folded-cascode error amplifier drives a PMOS source follower, which drives a multi-finger PMOS pass device. Miller compensation runs from the amplifier output to VOUT through a series nulling resistor, and an always-on bleed of 40 uA keeps the light-load output pole in a known place. A continuous-time comparator with hysteresis drives PG.
 
 ```
  VIN ──┬───────────┬──────────────┬───────────────┐
@@ -14,7 +14,7 @@ The loop is the published three-stage capless regulator. A PMOS-input folded-cas
   EN ──┤ beta-mult ├─pb,nb─► ref ─┤ out ─► in ────┤ gate ──────────┐
        │ +start-up │        fbin ─┤   │  +pull-up  │                │
        └───────────┘              │   └── Cc ── Rz ─────────────────┴── VOUT ──┬── Cout 150 pF
-  VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 30 uA
+  VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 40 uA
   PG ◄── pgood ◄── pgr, pgf ◄── divider                                           └── load
 ```
 
@@ -47,10 +47,10 @@ The block currents are the shares that the iq bench prints at tt. The divider an
 | bias | beta multiplier, unit PMOS 4/4 um and NMOS 2/4 um, rppd 4 x 64 um, DC start-up trickle | 4.4 uA |
 | ea | tail 8 uA, input pair 2 x 24/3 um, fold sinks 18/12 um, wide-swing PMOS cascode load | 16.9 uA |
 | buffer | PMOS follower 40/0.4 um on its own n-well, ten pb units | 19.8 uA |
-| miller | Rz 15.7 kOhm (rppd 1/61 um), Cc 4.0 pF (cap_cmim 51.6 um square) | none |
+| miller | Rz 15.7 kOhm (rppd 1/61 um), Cc 3.2 pF (cap_cmim 46.2 um square) | none |
 | divider | 26 rppd units of 9.2 kOhm, fb at 13/26, pgr at 14/26, pgf at 16/26, a dummy at each end | 5.0 uA |
 | pass | 12 instances of sg13_hv_pmos 256/0.4 um in 32 fingers, 3072 um in all | load |
-| bleed | sg13_hv_nmos 30/4 um, 15 nb units | 30.1 uA |
+| bleed | sg13_hv_nmos 40/4 um, 20 nb units | 40.2 uA |
 | cout | 18 cap_cmim units of 74.5 um square, 99,900 um2, 150 pF | none |
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
 
