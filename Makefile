@@ -1,6 +1,7 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 CONFIG := signoff/homeward_rail.toml
+CORE := signoff/core.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -15,7 +16,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-function: $(VENV)/done
+function: $(VENV)/done layout
 	signoff sim $(CONFIG) function --corner tt
 
 test: pytest signoff
@@ -23,15 +24,19 @@ test: pytest signoff
 pytest: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
-signoff: $(VENV)/done
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails, so one report never hides the other.
+signoff: $(VENV)/done layout
+	status=0; \
+	signoff run $(CORE) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # make sim BENCH=stb CORNER=tt
-sim: $(VENV)/done
+sim: $(VENV)/done layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # Datasheet curves, from the schematic at every corner
-plots: $(VENV)/done
+plots: $(VENV)/done layout
 	signoff sim $(CONFIG) stb --corner tt --at cdomain=0
 	signoff sim $(CONFIG) loadstep --corner tt,slow_cold,fast_hot --at cdomain=0
 	signoff sim $(CONFIG) wakeup --corner tt,slow_cold,fast_hot --at cdomain=0
