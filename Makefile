@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))))
 
-.PHONY: all function test pytest signoff sim plots layout clean
+.PHONY: all function test pytest signoff sim plots layout layout_plot clean
 
 all: function
 
@@ -53,6 +53,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/layout/$*/$*.gds
 	$(KLAYOUT_PYTHON) layout/finish_gds.py build/layout/$*/$*.gds $@
+
+# The drawn cells side by side, from the GDS, for doc/
+layout_plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds doc/layout.png
 
 clean:
 	rm -rf build spec
