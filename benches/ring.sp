@@ -25,10 +25,11 @@ op
 let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
-tran 0.2n 10u 4u
+* The post reads 6 us after the step, several periods of the main loop, and its last 1.5 us as the settled tail.
+tran 0.2n 11u 4u
 
 * DIP
-meas tran vout_final avg v(vout) from=9u to=10u
+meas tran vout_final avg v(vout) from=10u to=11u
 meas tran vout_lowest min v(vout) from=5u to=6u
 let dip_mv = (vout_final - vout_lowest) * 1000
 echo "dip_mv = $&dip_mv"

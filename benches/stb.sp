@@ -34,8 +34,9 @@ let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 15 * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 echo "vout_op_v = $&vout_op"
+* The sweep starts far below the first pole, near 1 Hz, so the post sees the loop's sign.
 if ibias_ua gt 1
-  ac dec 50 10 1g
+  ac dec 50 10m 1g
   write stb.raw v(fb) v(fbin)
 end
 .endc

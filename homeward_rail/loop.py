@@ -3,6 +3,9 @@ from dataclasses import dataclass, field
 import numpy as np
 
 
+LOWEST_PHASE_DEG = 45
+
+
 class LoopError(Exception):
     pass
 
@@ -25,7 +28,11 @@ def _interpolate(x, y, index, target):
 
 
 def margins(frequency, loop_gain):
-    """Phase and gain margin of a return ratio T (positive at low frequency for negative feedback).
+    """Phase and gain margin of a return ratio T, which must be positive at low frequency.
+
+    Negative feedback gives T near 0 deg at the lowest frequency, and a sign error near 180 deg, which
+    raises, since its crossings would otherwise read as a large margin. The sweep must start well
+    below the first pole for the sign to show.
 
     The phase margin is the worst over every downward 0 dB crossing. Wherever the gain is at or above
     0 dB as the phase passes -180 deg, the margin is 0 deg minus the excess gain in dB, so such a loop
@@ -43,6 +50,11 @@ def margins(frequency, loop_gain):
     gain_db = 20 * np.log10(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360 * np.round(phase[0] / 360)
+    if loop_gain[0].real <= 0 or abs(phase[0]) > LOWEST_PHASE_DEG:
+        raise LoopError(
+            f"return ratio has {phase[0]:.1f} deg at the lowest frequency, not near 0 deg: "
+            "the feedback is positive, or the sweep starts above the first pole"
+        )
     if gain_db[0] <= 0:
         raise LoopError(f"loop gain is {gain_db[0]:.1f} dB at the lowest frequency: the loop is open or broken")
     if gain_db[-1] >= 0:

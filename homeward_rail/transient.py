@@ -25,29 +25,67 @@ def undershoot(time, voltage, step_time, settle_before=0.5e-6, window=5e-6):
     return -(voltage[after].max() - level)
 
 
-def ring_decay(time, voltage, step_time, window=300e-9):
-    """Ratio of the second to the first full swing of the ringing after a step, from 0 (none) to 1.
+def _turning_points(voltage, floor):
+    """Indices of the alternating extremes that stand more than floor clear of the next reversal."""
+    turns = []
+    high = low = 0
+    rising = None
+    for index, value in enumerate(voltage):
+        if value > voltage[high]:
+            high = index
+        if value < voltage[low]:
+            low = index
+        if rising is not False and voltage[high] - value > floor:
+            turns.append(high)
+            rising, low = False, index
+        elif rising is not True and value - voltage[low] > floor:
+            turns.append(low)
+            rising, high = True, index
+    return turns
 
-    A swing runs from a local minimum to the next local maximum, so a slow drift of the settling level
-    largely cancels. A damped second-order ring gives exp(-2 pi zeta / sqrt(1 - zeta^2)).
+
+def ring_decay(time, voltage, step_time, window=6e-6, floor=0.5e-3, tail=1.5e-6):
+    """Worst ratio of a ring swing to the largest swing before it, after a step, from 0 (none) upwards.
+
+    A swing runs from a local minimum to the next local maximum, and both must stand more than floor
+    clear of their neighbours, so numerical noise makes no swing. A damped second-order ring gives
+    exp(-2 pi zeta / sqrt(1 - zeta^2)). The window spans several periods of the main loop.
+
+    The result is at least 1 when the last tail of the window still moves by more than floor about its
+    straight-line fit, so a sustained oscillation fails whatever its first swing. With fewer than two
+    swings the result is 0 only for a response that left its level and settled within floor over the
+    tail; anything else cannot be judged and raises.
     """
     time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
     if time.shape != voltage.shape or time.ndim != 1 or np.any(np.diff(time) <= 0):
         raise WaveformError("time and voltage must be matching vectors with time rising")
+    if not 0 < tail < window or floor <= 0:
+        raise WaveformError("the tail must lie inside the window, and the floor must be positive")
     inside = (time >= step_time) & (time <= step_time + window)
     if inside.sum() < 20 or time[-1] < step_time + window:
         raise WaveformError(f"the waveform does not cover {window:g} s after {step_time:g} s")
-    part = voltage[inside]
-    slope = np.sign(np.diff(part))
-    slope[slope == 0] = 1
-    turns = np.nonzero(slope[:-1] != slope[1:])[0] + 1
-    minima = [index for index in turns if slope[index - 1] < 0]
-    maxima = [index for index in turns if slope[index - 1] > 0]
-    swings = []
-    for low in minima:
-        later = [high for high in maxima if high > low]
-        if later:
-            swings.append(part[later[0]] - part[low])
-    if len(swings) < 2 or swings[0] <= 0:
-        return 0.0
-    return swings[1] / swings[0]
+    part, moments = voltage[inside], time[inside]
+
+    # SETTLED TAIL
+    last = moments >= step_time + window - tail
+    if last.sum() < 10:
+        raise WaveformError(f"the last {tail:g} s of the window hold too few points")
+    slope, offset = np.polyfit(moments[last] - moments[last][0], part[last], 1)
+    residual = part[last] - (offset + slope * (moments[last] - moments[last][0]))
+    ripple = np.ptp(residual)
+    drift = np.ptp(part[last])
+
+    # SWINGS
+    turns = _turning_points(part, floor)
+    swings = [part[high] - part[low] for low, high in zip(turns, turns[1:]) if part[high] > part[low]]
+    if len(swings) >= 2:
+        decay = max(later / max(swings[:number]) for number, later in enumerate(swings[1:], 1))
+        return max(decay, 1.0) if ripple > floor else decay
+
+    if np.ptp(part) <= floor:
+        raise WaveformError(f"the step moves the output by no more than the {floor:g} V floor")
+    if drift > floor:
+        raise WaveformError(
+            f"fewer than two swings above {floor:g} V and the output still moves {drift:g} V over the last {tail:g} s"
+        )
+    return 0.0

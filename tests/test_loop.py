@@ -72,3 +72,15 @@ def test_open_loop_and_short_sweep_fail():
         margins(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))
     with pytest.raises(LoopError):
         margins(FREQUENCY[:100], 1e6 / (1 + 1j * FREQUENCY[:100] / 1e3))
+
+
+def test_positive_feedback_fails():
+    values = -response(lambda s: two_pole(s, 1e3, 10.0, 1e6))
+    with pytest.raises(LoopError, match="positive"):
+        margins(FREQUENCY, values)
+
+
+def test_sweep_from_above_the_first_pole_fails():
+    values = response(lambda s: two_pole(s, 1e5, 0.01, 1e6))
+    with pytest.raises(LoopError):
+        margins(FREQUENCY, values)

@@ -57,10 +57,69 @@ def test_ring_decay_ignores_a_slow_drift():
     assert ring_decay(time, drifted, STEP) == pytest.approx(expected, rel=0.1)
 
 
+def test_ring_decay_sees_the_fast_ring_under_a_slow_recovery():
+    time, voltage = damped_step(0.26)
+    after = np.clip(time - STEP, 0, None)
+    recovering = voltage - 0.004 * np.exp(-after / 0.3e-6) * (time > STEP)
+    expected = np.exp(-2 * np.pi * 0.26 / np.sqrt(1 - 0.26**2))
+    assert ring_decay(time, recovering, STEP) == pytest.approx(expected, rel=0.1)
+
+
 def test_monotonic_recovery_has_no_ring():
     time = np.linspace(0, 20e-6, 100001)
     voltage = 1.2 - 0.01 * np.exp(-np.clip(time - STEP, 0, None) / 50e-9) * (time > STEP)
     assert ring_decay(time, voltage, STEP) == 0.0
+
+
+def test_unsettled_recovery_cannot_be_judged():
+    time = np.linspace(0, 20e-6, 100001)
+    voltage = 1.2 - 0.01 * np.exp(-np.clip(time - STEP, 0, None) / 5e-6) * (time > STEP)
+    with pytest.raises(WaveformError):
+        ring_decay(time, voltage, STEP)
+
+
+def test_flat_output_cannot_be_judged():
+    time = np.linspace(0, 20e-6, 100001)
+    with pytest.raises(WaveformError):
+        ring_decay(time, np.full_like(time, 1.2), STEP)
+
+
+def sustained(frequency, amplitude=0.04):
+    time = np.linspace(0, 20e-6, 200001)
+    after = np.clip(time - STEP, 0, None)
+    return time, 1.2 - amplitude * np.sin(2 * np.pi * frequency * after)
+
+
+def failing_or_unmeasurable(time, voltage):
+    try:
+        return ring_decay(time, voltage, STEP) > 0.25
+    except WaveformError:
+        return True
+
+
+@pytest.mark.parametrize("frequency", [0.8e6, 1.5e6])
+def test_sustained_oscillation_fails(frequency):
+    assert failing_or_unmeasurable(*sustained(frequency))
+    assert ring_decay(*sustained(frequency), STEP) >= 1
+
+
+def test_slow_light_damping_fails():
+    time, voltage = damped_step(0.05, frequency=2e6, amplitude=0.02)
+    assert failing_or_unmeasurable(time, voltage)
+    assert ring_decay(time, voltage, STEP) >= np.exp(-2 * np.pi * 0.05 / np.sqrt(1 - 0.05**2))
+
+
+def test_small_sustained_oscillation_after_a_damped_ring_fails():
+    time, voltage = damped_step(0.3)
+    after = np.clip(time - STEP, 0, None)
+    voltage = voltage - 0.002 * np.sin(2 * np.pi * 1e6 * after)
+    assert ring_decay(time, voltage, STEP) >= 1
+
+
+def test_well_damped_main_loop_ring_passes():
+    time, voltage = damped_step(0.3, frequency=0.8e6, amplitude=0.03)
+    expected = np.exp(-2 * np.pi * 0.3 / np.sqrt(1 - 0.3**2))
+    assert ring_decay(time, voltage, STEP) == pytest.approx(expected, rel=0.05)
 
 
 def test_ring_needs_the_window():
