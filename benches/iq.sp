@@ -19,33 +19,14 @@ iset 0 set {iload}
 xload vout 0 set load_sink
 
 .control
-* SHARES AT THE OPERATING POINT
-* Device names are the schematic's, so these lines need the schematic netlist of the core.
-op
-let bias_ua = (abs(@n.xdut.xloop.xcore.xbias.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmp2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmi1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmpu.nsg13_hv_pmos[ids])) * 1e6
-let ea_ua = (abs(@n.xdut.xloop.xcore.xea.xtail.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasn_source.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xoff.nsg13_hv_pmos[ids])) * 1e6
-let buffer_ua = (abs(@n.xdut.xloop.xcore.xbuffer.xsource.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbuffer.xoff.nsg13_hv_pmos[ids])) * 1e6
-let bleed_op_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) * 1e6
-let total_op_ua = abs(i(vsup)) * 1e6
-let divider_pgood_ua = total_op_ua - bias_ua - ea_ua - buffer_ua - bleed_op_ua
-echo "bias_ua = $&bias_ua"
-echo "ea_ua = $&ea_ua"
-echo "buffer_ua = $&buffer_ua"
-echo "bleed_op_ua = $&bleed_op_ua"
-echo "divider_pgood_ua = $&divider_pgood_ua"
-echo "total_op_ua = $&total_op_ua"
-
-save v(vout) i(vsup) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+* The figure rests on the supply current and VOUT alone, so an extracted core with renumbered
+* devices still gives it. A dead bias leaves VOUT far from 1.2 V, which refuses the figure.
+save v(vout) i(vsup)
 tran 10n 20u
-meas tran ibleed avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=10u to=20u
 meas tran isupply avg i(vsup) from=10u to=20u
 meas tran vout_avg avg v(vout) from=10u to=20u
-let ibias_ua = abs(ibleed) / 15 * 1e6
-let bleed_ua = abs(ibleed) * 1e6
-echo "ibias_ua = $&ibias_ua"
-echo "bleed_ua = $&bleed_ua"
 let iq = abs(isupply) * 1e6
-if ibias_ua gt 1
+if vout_avg gt 1.1 & vout_avg lt 1.3
   echo "iq_ua = $&iq"
 end
 .endc

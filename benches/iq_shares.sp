@@ -1,0 +1,41 @@
+* Homeward-Rail quiescent current by block
+.include ../ip/homeward_rail.spice
+.include fixture.inc
+
+.param iload=0
+
+* SUPPLIES AND INPUTS
+vsup supply 0 {vdd}
+rsup supply vin 0.5
+ven enable 0 {vdd}
+ren enable en 1k
+vref reference 0 0.6
+rref reference vref 1k
+
+* MACRO AND LOAD
+xdut vin 0 en vref vout pg homeward_rail
+cpg pg 0 50f
+iset 0 set {iload}
+xload vout 0 set load_sink
+
+.control
+* SHARES AT THE OPERATING POINT
+* Device names are the schematic's, so once the core is drawn this bench runs with --schematic.
+op
+let bias_ua = (abs(@n.xdut.xloop.xcore.xbias.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmp2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmi1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmpu.nsg13_hv_pmos[ids])) * 1e6
+let ea_ua = (abs(@n.xdut.xloop.xcore.xea.xtail.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasn_source.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xoff.nsg13_hv_pmos[ids])) * 1e6
+let buffer_ua = (abs(@n.xdut.xloop.xcore.xbuffer.xsource.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbuffer.xoff.nsg13_hv_pmos[ids])) * 1e6
+let bleed_op_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) * 1e6
+let ibias_ua = bleed_op_ua / 15
+let total_op_ua = abs(i(vsup)) * 1e6
+let divider_pgood_ua = total_op_ua - bias_ua - ea_ua - buffer_ua - bleed_op_ua
+echo "ibias_ua = $&ibias_ua"
+echo "bias_ua = $&bias_ua"
+echo "ea_ua = $&ea_ua"
+echo "buffer_ua = $&buffer_ua"
+echo "bleed_op_ua = $&bleed_op_ua"
+echo "divider_pgood_ua = $&divider_pgood_ua"
+echo "total_op_ua = $&total_op_ua"
+.endc
+
+.end

@@ -40,7 +40,7 @@ The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, lo
 
 ## Blocks
 
-The block currents are the shares that the iq bench prints at tt. The divider and pgood currents come from their own benches (outstage and pgood) at tt.
+The block currents are the shares that the iq_shares bench prints at tt on the schematic. The divider and pgood currents come from their own benches (outstage and pgood) at tt.
 
 | Block | Main devices | Current at tt |
 |---|---|---|
