@@ -11,18 +11,31 @@ renable enable en 1k
 xbias vin 0 en enb pb nb bias
 
 * PB LOAD
+* The macro's pb gates, 276 um2: ea tail and cascode source, buffer source, pgood tail, load and sink source.
+* The sense device stands for the ea cascode source, and the other drains sit where the macro holds them saturated.
 xpsense psense pb vin vin sg13_hv_pmos w=4u l=4u
 vpsense psense 0 1.2
-xpload pload pb vin vin sg13_hv_pmos w=76u l=4u ng=19
+xptail pload pb vin vin sg13_hv_pmos w=16u l=4u ng=4
+xpsource pload pb vin vin sg13_hv_pmos w=40u l=4u ng=10
+xppgood pload pb vin vin sg13_hv_pmos w=8u l=4u ng=2
+xppgood_sink pload pb vin vin sg13_hv_pmos w=1u l=4u
 vpload pload 0 1.2
-cpb pb 0 300f
 
 * NB LOAD
+* The macro's nb gates, 560 um2: ea fold sinks and cascode-bias sink, bleed sink.
+* The sense device stands for the cascode-bias sink, and the fold sinks keep their 0.35 V drains.
 xnsense nsense nb 0 0 sg13_hv_nmos w=2u l=4u
 vnsense nsense 0 1.2
-xnload nload nb 0 0 sg13_hv_nmos w=78u l=4u ng=39
-vnload nload 0 1.2
-cnb nb 0 300f
+xnfold1 nfold nb 0 0 sg13_hv_nmos w=18u l=12u ng=2
+xnfold2 nfold nb 0 0 sg13_hv_nmos w=18u l=12u ng=2
+vnfold nfold 0 0.35
+xnbleed nbleed nb 0 0 sg13_hv_nmos w=30u l=4u ng=15
+vnbleed nbleed 0 1.2
+
+* WIRES
+* Estimate: 500 um of Metal2 a net across the macro, at 0.2 fF/um with its neighbours.
+cpb pb 0 100f
+cnb nb 0 100f
 
 cenb enb 0 20f
 
@@ -55,6 +68,8 @@ let settle1 = vecmax(time * (out_p1 + out_n1 gt 0))
 let settle2 = vecmax(time * (out_p2 + out_n2 gt 0))
 meas tran peak_p1 max ip from=8u to=19.95u
 meas tran peak_p2 max ip from=21u to=33u
+meas tran peak_n1 max in from=8u to=19.95u
+meas tran peak_n2 max in from=21u to=33u
 
 let ibias_off_ua = ioff*1e6
 let ibias_ua = ifinal*1e6
@@ -62,6 +77,7 @@ let ibias_restart_ua = irestart*1e6
 let start_first_us = (settle1 - edge1)*1e6
 let start_restart_us = (settle2 - edge2)*1e6
 let overshoot_pct = (max(peak_p1/ifinal, peak_p2/irestart) - 1)*100
+let overshoot_n_pct = (max(peak_n1/ifinal_n, peak_n2/irestart_n) - 1)*100
 echo "ibias_off_ua = $&ibias_off_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_restart_ua = $&ibias_restart_ua"
@@ -73,6 +89,7 @@ if ibias_ua gt 1 & ibias_restart_ua gt 1
   echo "start_restart_us = $&start_restart_us"
   echo "start_us = $&start_us"
   echo "overshoot_pct = $&overshoot_pct"
+  echo "overshoot_n_pct = $&overshoot_n_pct"
 end
 .endc
 
