@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))))
 
-.PHONY: all function test pytest signoff sim plots layout layout_plot clean
+.PHONY: all function test pytest signoff sim plots crossings layout layout_plot clean
 
 all: function
 
@@ -42,6 +42,10 @@ plots: $(VENV)/done layout
 	signoff sim $(CONFIG) wakeup --corner tt,slow_cold,fast_hot --at cdomain=0
 	signoff sim $(CONFIG) psr --corner tt,slow_cold,fast_hot
 	$(VENV)/bin/python -m homeward_rail.plots doc
+
+# Each block's shortest bench at crossed corners, outside CI, into doc/crossings.md
+crossings: $(VENV)/done layout
+	$(VENV)/bin/python -m homeward_rail.crossings $(or $(WORKERS),8) doc/crossings.md
 
 # DRAWN CORE
 # Each cell is drawn in its own folder, since Magic leaves its generated subcells beside the script's output.
