@@ -1,0 +1,300 @@
+source [file join [file dirname [info script]] common.tcl]
+
+start_cell ea
+
+# WIRING HELPERS
+set half 0.15
+
+proc spot {label} {
+    findlabel $label
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+proc hwire {layer x1 x2 y} {
+    global half
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2} {
+    global half
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $cut [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via1 {x y} { via via1 metal1 metal2 $x $y }
+proc via2 {x y} { via via2 metal2 metal3 $x $y }
+
+# Source and drain strips, counted from the left
+proc strip {name k} {
+    lassign [spot $name/D0] first
+    lassign [spot $name/S1] second
+    return [expr {$first + $k * ($second - $first)}]
+}
+
+proc single {name side} {
+    lassign [spot $name/$side] x
+    return $x
+}
+
+# RISERS
+# Each net that crosses rows has one Metal3 riser. A row reaches it on a Metal2 track over its
+# devices, or with a stacked via where a strip or a gate bar lies under the riser.
+proc reach {net y} {
+    global reaches
+    lappend reaches($net) $y
+}
+
+proc track {net y xs} {
+    global riser
+    foreach x $xs {
+        via1 $x $y
+    }
+    set span [concat $xs $riser($net)]
+    hwire metal2 [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span] $y
+    via2 $riser($net) $y
+    reach $net $y
+}
+
+proc lift {net y} {
+    global riser
+    via1 $riser($net) $y
+    via2 $riser($net) $y
+    reach $net $y
+}
+
+# A gate bar is 0.16 um high, so its via pad grows away from the device.
+proc bar_lift {net bar side} {
+    global riser
+    if {$side eq "up"} {
+        set y [expr {$bar - 0.08 + 0.2}]
+    } else {
+        set y [expr {$bar + 0.08 - 0.2}]
+    }
+    lift $net $y
+}
+
+set terminals {viasrc 0 viadrn 0 viagate 0 conn_gates 1}
+set bar_top {topc 1 botc 0}
+set bar_bottom {topc 0 botc 1}
+
+# ROW A, CASCODE AND BIAS NMOS
+# Gate bars face down. biasn, casn1 and casn2 share one vcn bar.
+device xbiasn sg13_hv_nmos 0 0 w 2 l 14 {*}$terminals {*}$bar_bottom
+device xcasn1 sg13_hv_nmos 15.28 0 w 4 l 1 {*}$terminals {*}$bar_bottom
+device xcasn2 sg13_hv_nmos 17.56 0 w 4 l 1 {*}$terminals {*}$bar_bottom
+device xbiasp_sink sg13_hv_nmos 20.34 0 w 2 l 4 {*}$terminals {*}$bar_bottom
+set row_a_top [lindex [extent xcasn1] 3]
+
+# SUBSTRATE TIE BETWEEN ROWS A AND B
+set tie_gap 0.4
+set tie1 [expr {$row_a_top + $tie_gap}]
+
+# ROWS B AND C, FOLD SINKS
+# Two rows, cross-coupled: fold1 takes the lower row's left finger and the upper row's right one.
+# Their nb bars face each other and are joined along the whole width.
+set row_b [expr {$tie1 + 0.6 + $tie_gap}]
+device xsink_low sg13_hv_nmos 0 $row_b w 9 l 12 nf 2 {*}$terminals {*}$bar_top
+set row_b_top [lindex [extent xsink_low] 3]
+set row_c [expr {$row_b_top + 0.3}]
+device xsink_high sg13_hv_nmos 0 $row_c w 9 l 12 nf 2 {*}$terminals {*}$bar_bottom
+lassign [extent xsink_high] - - sink_right row_c_top
+set tie2 [expr {$row_c_top + $tie_gap}]
+
+# ROW D, INPUT PAIR
+# ABBA in one device with dummies at both ends: strips fold1 fold1 tail fold2 tail fold1 fold1,
+# fingers dummy fbin ref ref fbin dummy. Its own well is tied to tail by a tap below it.
+set pair_well [expr {$tie2 + 0.6 + 0.62}]
+set pair_tap [expr {$pair_well + 0.62}]
+set row_d [expr {$pair_tap + 1.0 + 0.36}]
+set pair_x 1.62
+device xpair sg13_hv_pmos $pair_x $row_d w 12 l 3 nf 6 {*}$terminals {*}$bar_top conn_gates 0
+lassign [extent xpair] pair_left - pair_right row_d_top
+
+# ROWS E TO G, VIN WELL
+# The well starts 1.8 um above the pair's well (NW.b1). The tail and load rows have their bars
+# below, and the vin tap lies between the loads and the cascodes, within 20 um of every PMOS
+# (LU.a). The first strip of the tail device is xbiasn_source on vcn.
+set row_e [expr {$row_d_top + 1.8}]
+device xtail sg13_hv_pmos 0.81 $row_e w 4 l 4 nf 5 {*}$terminals {*}$bar_bottom
+set row_f [lindex [extent xtail] 3]
+device xload sg13_hv_pmos 0 $row_f w 8 l 2 nf 8 {*}$terminals {*}$bar_bottom
+set vin_tap [expr {[lindex [extent xload] 3] + 0.36}]
+set row_g [expr {$vin_tap + 1.36}]
+device xbiasp sg13_hv_pmos 0 $row_g w 4 l 2 {*}$terminals {*}$bar_top
+device xcasp1 sg13_hv_pmos 4.5 $row_g w 10 l 1 nf 4 {*}$terminals {*}$bar_top
+device xcasp2 sg13_hv_pmos 12.1 $row_g w 10 l 1 nf 4 {*}$terminals {*}$bar_top
+device xoff sg13_hv_pmos 19.8 $row_g w 2 l 0.4 {*}$terminals {*}$bar_top
+set row_g_top [lindex [extent xcasp1] 3]
+
+# RISER PLACES
+array set riser [list \
+    vin 9.0 \
+    top2 10.8 \
+    top1 11.8 \
+    tail 12.6 \
+    vcn 14.0 \
+    mirror [single xcasn1 D] \
+    fold1 [single xcasn1 S] \
+    fold2 [single xcasn2 D] \
+    out [single xcasn2 S] \
+    vcp [single xbiasp_sink D] \
+    nb 22.4]
+
+# SUBSTRATE TIES
+set left -0.3
+set right [expr {$sink_right + 0.27}]
+tie $left $tie1 $right [expr {$tie1 + 0.6}]
+tie $left $tie2 $right [expr {$tie2 + 0.6}]
+set tie1_middle [expr {$tie1 + 0.3}]
+set tie2_middle [expr {$tie2 + 0.3}]
+
+# ROW A WIRING
+set bias_top [lindex [extent xbiasn] 3]
+foreach name {xbiasn xbiasp_sink} {
+    vwire metal1 [single $name S] [expr {$bias_top - 0.25}] $tie1_middle
+}
+foreach net {mirror fold1 fold2 out} {
+    lift $net [expr {$row_a_top / 2}]
+}
+lift vcp [expr {$bias_top / 2 + 0.1}]
+
+# vcn bar joins casn1, casn2 and the diode xbiasn, whose drain meets it on the left.
+lassign [spot xcasn2/G] - bar
+set bar_right [lindex [extent xcasn2] 2]
+rect metal1 0.36 [expr {$bar - 0.08}] [expr {$bar_right - 0.36}] [expr {$bar + 0.08}]
+set drain [single xbiasn D]
+rect metal1 [expr {$drain - 0.13}] [expr {$bar - 0.08}] [expr {$drain + 0.4}] 0.5
+bar_lift vcn $bar down
+bar_lift nb $bar down
+
+# ROWS B AND C WIRING
+vwire metal1 [strip xsink_low 1] $tie1_middle [expr {$row_b + 1}]
+vwire metal1 [strip xsink_high 1] $tie2_middle [expr {$row_c_top - 1}]
+
+# The two rows' vss strips meet on Metal2 across the nb bar, which joins the two tie rows.
+set x [strip xsink_low 1]
+via1 $x [expr {$row_b + 7.5}]
+via1 $x [expr {$row_c + 1.5}]
+vwire metal2 $x [expr {$row_b + 7.5}] [expr {$row_c + 1.5}]
+
+track fold1 [expr {$row_b + 3.0}] [list [strip xsink_low 0]]
+track fold2 [expr {$row_b + 6.0}] [list [strip xsink_low 2]]
+track fold2 [expr {$row_c + 3.5}] [list [strip xsink_high 0]]
+track fold1 [expr {$row_c + 6.5}] [list [strip xsink_high 2]]
+
+lassign [spot xsink_low/G] - low_bar
+lassign [spot xsink_high/G] - high_bar
+rect metal1 $left [expr {$low_bar - 0.08}] [expr {[strip xsink_low 2]}] [expr {$high_bar + 0.08}]
+lift nb [expr {($low_bar + $high_bar) / 2}]
+
+# ROW D WIRING
+set pair_tap_middle [expr {$pair_tap + 0.5}]
+rect hvnsd [expr {$pair_left + 0.62}] $pair_tap [expr {$pair_right - 0.62}] [expr {$pair_tap + 1.0}]
+rect metal1 [expr {$pair_left + 0.72}] [expr {$pair_tap_middle - 0.3}] [expr {$pair_right - 0.72}] [expr {$pair_tap_middle + 0.3}]
+rect hvnsc [expr {$pair_left + 0.82}] [expr {$pair_tap_middle - 0.2}] [expr {$pair_right - 0.82}] [expr {$pair_tap_middle + 0.2}]
+rect nwell $pair_left $pair_well $pair_right $row_d_top
+foreach k {2 4} {
+    vwire metal1 [strip xpair $k] $pair_tap_middle [expr {$row_d + 1.0}]
+}
+track fold1 [expr {$row_d + 3.0}] [list [strip xpair 0] [strip xpair 1] [strip xpair 5] [strip xpair 6]]
+track fold2 [expr {$row_d + 6.0}] [list [strip xpair 3]]
+track tail [expr {$row_d + 9.0}] [list [strip xpair 2] [strip xpair 4]]
+
+# Dummy gates on their fold1 strips
+lassign [spot xpair/G0] - pair_bar
+foreach {k reach} {0 0.45 6 -0.45} {
+    set x [strip xpair $k]
+    rect metal1 [expr {min($x - 0.13, $x + $reach)}] [expr {$pair_bar - 0.6}] [expr {max($x + 0.13, $x + $reach)}] [expr {$pair_bar + 0.08}]
+}
+lassign [spot xpair/G2] ref_x
+lassign [spot xpair/G3] ref_end
+rect metal1 $ref_x [expr {$pair_bar - 0.08}] $ref_end [expr {$pair_bar + 0.08}]
+
+# The fbin and ref tracks run between the wells to the left edge.
+set fbin_track [expr {$row_d_top + 0.3}]
+set ref_track [expr {$row_d_top + 0.9}]
+foreach gate {G1 G4} {
+    lassign [spot xpair/$gate] x
+    rect metal1 [expr {$x - 0.15}] [expr {$pair_bar - 0.08}] [expr {$x + 0.15}] $fbin_track
+    via1 $x $fbin_track
+}
+hwire metal2 [expr {$left + $half}] [lindex [spot xpair/G4] 0] $fbin_track
+set x [expr {($ref_x + $ref_end) / 2}]
+rect metal1 [expr {$x - 0.15}] [expr {$pair_bar - 0.08}] [expr {$x + 0.15}] $ref_track
+via1 $x $ref_track
+hwire metal2 [expr {$left + $half}] $x $ref_track
+
+# ROW E WIRING
+track vcn [expr {$row_e + 1.3}] [list [strip xtail 0]]
+track tail [expr {$row_e + 2.6}] [list [strip xtail 2] [strip xtail 4]]
+track vin [expr {$row_e + 3.9}] [list [strip xtail 1] [strip xtail 3] [strip xtail 5]]
+lassign [spot xtail/G] - tail_bar
+rect metal1 $left [expr {$tail_bar - 0.08}] 2.0 [expr {$tail_bar + 0.08}]
+
+# ROW F WIRING
+lassign [spot xload/G] - load_bar
+bar_lift mirror $load_bar down
+track top1 [expr {$row_f + 3.0}] [list [strip xload 0] [strip xload 4] [strip xload 8]]
+track top2 [expr {$row_f + 5.0}] [list [strip xload 2] [strip xload 6]]
+
+# VIN TAP
+set well_right [lindex [extent xtail] 2]
+set vin_middle [expr {$vin_tap + 0.5}]
+rect hvnsd 0.62 $vin_tap [expr {$well_right - 0.62}] [expr {$vin_tap + 1.0}]
+rect metal1 $left [expr {$vin_middle - 0.3}] [expr {$well_right - 0.72}] [expr {$vin_middle + 0.3}]
+rect hvnsc 0.82 [expr {$vin_middle - 0.2}] [expr {$well_right - 0.82}] [expr {$vin_middle + 0.2}]
+lift vin $vin_middle
+foreach k {1 3 5 7} {
+    vwire metal1 [strip xload $k] [expr {$vin_tap - 1.0}] $vin_middle
+}
+foreach name {xbiasp xoff} {
+    vwire metal1 [single $name S] $vin_middle [expr {$row_g + 1.0}]
+}
+
+# ROW G WIRING
+track out [expr {$row_g + 1.6}] [list [strip xcasp2 0] [strip xcasp2 2] [strip xcasp2 4] [single xoff D]]
+track mirror [expr {$row_g + 3.6}] [list [strip xcasp1 0] [strip xcasp1 2] [strip xcasp1 4]]
+track top1 [expr {$row_g + 5.6}] [list [strip xcasp1 1] [strip xcasp1 3]]
+track top2 [expr {$row_g + 7.6}] [list [strip xcasp2 1] [strip xcasp2 3]]
+
+# vcp bar runs over the cascodes and past casp2 to its riser. The diode xbiasp meets it from its
+# own lower bar, which its drain joins.
+lassign [spot xcasp1/G] - vcp_bar
+lassign [spot xbiasp/G] diode_x diode_bar
+rect metal1 [expr {$diode_x - 0.15}] [expr {$vcp_bar - 0.08}] [expr {$riser(vcp) + 0.2}] [expr {$vcp_bar + 0.08}]
+rect metal1 [expr {$diode_x - 0.15}] [expr {$diode_bar - 0.08}] [expr {$diode_x + 0.15}] [expr {$vcp_bar + 0.08}]
+set drain [single xbiasp D]
+rect metal1 [expr {$drain - 0.13}] [expr {$diode_bar - 0.6}] [expr {$drain + 0.4}] [expr {$diode_bar + 0.08}]
+bar_lift vcp $vcp_bar up
+
+# en leaves to the right along the pull-up's bar.
+lassign [spot xoff/G] - off_bar
+rect metal1 [lindex [spot xoff/G] 0] [expr {$off_bar - 0.08}] $right [expr {$off_bar + 0.08}]
+
+set well_top $row_g_top
+rect nwell 0 $row_e $well_right $well_top
+
+# RISER WIRES
+set out_top [expr {$well_top - 0.15}]
+reach out $out_top
+foreach net [array names reaches] {
+    vwire metal3 $riser($net) [tcl::mathfunc::min {*}$reaches($net)] [tcl::mathfunc::max {*}$reaches($net)]
+}
+
+# PORTS
+pin vin metal1 $left [expr {$vin_middle - 0.3}] [expr {$left + 1.0}] [expr {$vin_middle + 0.3}] 1
+pin vss metal1 $left $tie1 [expr {$left + 1.0}] [expr {$tie1 + 0.6}] 2
+pin en metal1 [expr {$right - 1.0}] [expr {$off_bar - 0.15}] $right [expr {$off_bar + 0.15}] 3
+pin pb metal1 $left [expr {$tail_bar - 0.15}] [expr {$left + 1.0}] [expr {$tail_bar + 0.15}] 4
+pin nb metal1 $left [expr {$low_bar - 0.08}] [expr {$left + 1.0}] [expr {$high_bar + 0.08}] 5
+pin ref metal2 $left [expr {$ref_track - 0.15}] [expr {$left + 1.0}] [expr {$ref_track + 0.15}] 6
+pin fbin metal2 $left [expr {$fbin_track - 0.15}] [expr {$left + 1.0}] [expr {$fbin_track + 0.15}] 7
+pin out metal3 [expr {$riser(out) - 0.15}] [expr {$out_top - 0.85}] [expr {$riser(out) + 0.15}] [expr {$out_top + 0.15}] 8
+
+finish_cell ea
