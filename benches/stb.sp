@@ -34,9 +34,11 @@ let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 echo "vout_op_v = $&vout_op"
-* The sweep starts far below the first pole, near 1 Hz, so the post sees the loop's sign.
+* The sweep starts a decade below the first pole, near 1 Hz, so the post sees the loop's sign.
+* A start at 10 mHz lost its pivots in the sparse solver at slow_cold with the extracted amplifier
+* and read a flat 0 dB above 100 Hz.
 if ibias_ua gt 1
-  ac dec 50 10m 1g
+  ac dec 50 0.1 1g
   write stb.raw v(fb) v(fbin)
 end
 .endc
