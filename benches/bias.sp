@@ -76,13 +76,14 @@ let ibias_ua = ifinal*1e6
 let ibias_restart_ua = irestart*1e6
 let start_first_us = (settle1 - edge1)*1e6
 let start_restart_us = (settle2 - edge2)*1e6
-let overshoot_pct = (max(peak_p1/ifinal, peak_p2/irestart) - 1)*100
-let overshoot_n_pct = (max(peak_n1/ifinal_n, peak_n2/irestart_n) - 1)*100
+* Each peak window holds its final window, so abs only lifts a rounding step below zero.
+let overshoot_pct = abs(max(peak_p1/ifinal, peak_p2/irestart) - 1)*100
+let overshoot_n_pct = abs(max(peak_n1/ifinal_n, peak_n2/irestart_n) - 1)*100
 echo "ibias_off_ua = $&ibias_off_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_restart_ua = $&ibias_restart_ua"
 
-* The start figures rest on both final currents, so they are printed only when the bias lives.
+* The start and overshoot figures rest on both final currents, so they are printed only when the bias lives.
 if ibias_ua gt 1 & ibias_restart_ua gt 1
   let start_us = max(start_first_us, start_restart_us)
   echo "start_first_us = $&start_first_us"

@@ -22,7 +22,7 @@ xload vout 0 set load_sink
 * SHARES AT THE OPERATING POINT
 * Device names are the schematic's, so once the core is drawn this bench runs with --schematic.
 op
-let bias_ua = (abs(@n.xdut.xloop.xcore.xbias.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmp2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmi1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmpu.nsg13_hv_pmos[ids])) * 1e6
+let bias_ua = (abs(@n.xdut.xloop.xcore.xbias.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmp2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmi1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xmpu.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms7.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms8.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms9.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms10.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbias.xms11.nsg13_hv_pmos[ids])) * 1e6
 let ea_ua = (abs(@n.xdut.xloop.xcore.xea.xtail.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasn_source.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xoff.nsg13_hv_pmos[ids])) * 1e6
 let buffer_ua = (abs(@n.xdut.xloop.xcore.xbuffer.xsource.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbuffer.xoff.nsg13_hv_pmos[ids])) * 1e6
 let bleed_op_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) * 1e6

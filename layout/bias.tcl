@@ -34,10 +34,13 @@ proc via2 {x y} { via via2 metal2 metal3 $x $y }
 # Metal2 tracks run in three channels: low under the NMOS row, mid between the rows and high
 # over the PMOS row. A terminal reaches its track on metal1, and each track is drawn last, over
 # the span of its vias.
+# boost and plain share levels with nets that end short of them, which TRACKS checks.
 array set track {
     low,src 11.0  low,kick 11.8 low,enb 12.6  low,nb 13.4  low,pb 14.2
     mid,nb 18.4   mid,kick 19.2 mid,enb 20.0  mid,en 20.8  mid,pb 21.6
     high,kick 28.0 high,pb 28.8 high,nb 29.6  high,enb 30.4
+    low,boost 11.8  mid,boost 21.6  high,boost 28.0
+    mid,plain 21.6  high,plain 28.8
 }
 
 proc reach {channel net x} {
@@ -73,6 +76,12 @@ proc terminal {label channel net} {
     drop [spot $label] $channel $net
 }
 
+# A 0.3 um PMOS has its gate strip close under its contacts, so its wires leave from their upper edge.
+proc narrow_terminal {label channel net} {
+    lassign [spot $label] x y
+    drop [list $x $y] $channel $net [expr {$y + 0.08}]
+}
+
 # A turned device is moved afterwards, since getcell places the unturned corner.
 proc turned {name generator orientation x y args} {
     set cell [magic::gencell_makecell sg13g2::$generator {*}$args]
@@ -95,27 +104,30 @@ set gate_bottom {viasrc 0 viadrn 0 viagate 0 topc 0 botc 1}
 set pitch 2.12
 set level 0
 foreach name {xr4 xr3 xr2 xr1} {
-    turned $name rppd 90 0 [expr {$level * $pitch}] w 1 l 64 bar 0
+    turned $name rppd 90 0 [expr {$level * $pitch}] w 1 l 57.5 bar 0
     incr level
 }
 lassign [extent xr1] - - bank_right
 
-# Top metal1 band of the ring
+# Top and bottom metal1 bands of the ring
 set ring_top [expr {[lindex [spot xr1/R1] 1] + 1.06}]
+set ring_bottom [expr {[lindex [spot xr4/R1] 1] - 1.06}]
 
 # NMOS ROW
-# Halves of xmn2 flank xmn1 on one centroid; LVS merges them back into ng=4.
+# Halves of xmn2 flank xmn1 on one centroid; LVS merges them back into ng=4. xms5 copies xmn2
+# from its side, and the kick devices close the row under the trickle's drain.
 set nbase 14.83
 set x 4.0
 foreach {name size} {
     xmn2a {w 2 l 4 nf 2}
     xmn1  {w 2 l 4}
     xmn2b {w 2 l 4 nf 2}
-    xms2  {w 2 l 8}
-    xms3  {w 1 l 1}
-    xms4  {w 0.5 l 0.5}
+    xms5  {w 1.8 l 8}
     xmi2  {w 0.5 l 0.5}
     xmnd  {w 1 l 0.5}
+    xms2  {w 2 l 2}
+    xms4  {w 0.5 l 2}
+    xms3  {w 2 l 1}
 } {
     device $name sg13_hv_nmos $x $nbase {*}$size {*}$gate_top
     set x [expr {[lindex [extent $name] 2] + 1.2}]
@@ -130,6 +142,24 @@ device xmp1 sg13_hv_pmos [expr {$centre - 6.42}] $pbase w 4 l 4 {*}$gate_bottom
 device xmp2 sg13_hv_pmos [expr {$centre + 0.5}] $pbase w 4 l 4 {*}$gate_bottom
 device xmi1 sg13_hv_pmos [expr {$centre + 9.0}] $pbase w 1 l 0.5 {*}$gate_bottom
 device xmpu sg13_hv_pmos [expr {$centre + 12.0}] $pbase w 2 l 0.5 {*}$gate_bottom
+
+# Boost sources, those on boost left of those on plain
+set x [expr {[lindex [extent xmpu] 2] + 1.2}]
+foreach {name size} {
+    xms11 {w 0.5 l 0.5}
+    xms10 {w 1.5 l 0.5}
+    xms9  {w 0.3 l 4}
+    xms8  {w 0.3 l 4}
+    xms7  {w 0.3 l 4}
+} {
+    device $name sg13_hv_pmos $x $pbase {*}$size {*}$gate_bottom
+    set x [expr {[lindex [extent $name] 2] + 1.2}]
+}
+
+# PLAIN SINK
+# xms6 is 16 um long, so it lies under the bank with its drain below the plain riser.
+set plain_x [expr {[lindex [extent xms7] 0] - 0.6}]
+turned xms6 sg13_hv_nmos h [expr {$plain_x - 16.53}] [expr {$ring_bottom - 3.2}] w 1.05 l 16 {*}$gate_top
 
 # Start-up trickle, above the well tap, drain on the right
 turned xms1 sg13_hv_pmos h 2.0 32.83 w 0.3 l 60 {*}$gate_top
@@ -171,17 +201,21 @@ terminal xmn1/D low nb
 source_down xmn1/S
 gate xmn1/G mid nb
 
+terminal xms5/D low boost
+terminal xms5/S low src
+gate xms5/G mid nb
+
 terminal xms2/D low kick
 source_down xms2/S
 gate xms2/G mid nb
 
+terminal xms4/D low kick
+terminal xms4/S low nb
+gate xms4/G mid kick
+
 terminal xms3/D low pb
 terminal xms3/S low nb
 gate xms3/G mid kick
-
-terminal xms4/D low kick
-source_down xms4/S
-gate xms4/G mid enb
 
 terminal xmi2/D low enb
 source_down xmi2/S
@@ -208,6 +242,12 @@ proc source_up {label} {
     vwire metal1 $x $y $tap_middle
 }
 
+proc narrow_source_up {label} {
+    global tap_middle
+    lassign [spot $label] x y
+    vwire metal1 $x [expr {$y + 0.08}] $tap_middle
+}
+
 # PMOS WIRING
 terminal xmp1/D high pb
 source_up xmp1/S
@@ -224,6 +264,26 @@ gate xmi1/G mid en
 terminal xmpu/D high pb
 source_up xmpu/S
 gate xmpu/G mid en
+
+terminal xms11/D high boost
+source_up xms11/S
+gate xms11/G mid en
+
+terminal xms10/D high nb
+source_up xms10/S
+gate xms10/G mid boost
+
+narrow_terminal xms9/D high boost
+narrow_source_up xms9/S
+gate xms9/G mid boost
+
+narrow_terminal xms8/D high boost
+narrow_source_up xms8/S
+gate xms8/G mid plain
+
+narrow_terminal xms7/D high plain
+narrow_source_up xms7/S
+gate xms7/G mid plain
 
 # The trickle's contacts are shorter than a wire, so its metal1 leaves from their lower edge.
 lassign [spot xms1/D] x y
@@ -244,14 +304,42 @@ array set riser [list \
     pb [expr {$centre + 7.7}] \
     nb [expr {$centre + 1.6}] \
     kick [expr {[lindex [extent xms4] 0] - 0.75}] \
-    enb [expr {[lindex [extent xmnd] 0] - 0.6}]]
-foreach net {pb nb kick enb} {
+    enb [expr {[lindex [extent xmnd] 0] - 0.6}] \
+    boost [expr {[lindex [extent xms5] 0] - 0.5}]]
+# With the boost riser 0.6 um left of xms5, Magic's extraction of the flattened, unlabelled
+# cell never finishes, so it sits at 0.5 um.
+foreach net {pb nb kick enb boost} {
     vwire metal3 $riser($net) $track(low,$net) $track(high,$net)
     foreach channel {low mid high} {
         via2 $riser($net) $track($channel,$net)
         reach $channel $net $riser($net)
     }
 }
+
+# plain rises from xms6's drain under the bank, and nb drops to xms6's gate strip away from
+# the enb riser.
+lassign [spot xms6/D] x y
+via1 $x $y
+via2 $x $y
+vwire metal3 $x $y $track(high,plain)
+foreach channel {mid high} {
+    via2 $x $track($channel,plain)
+    reach $channel plain $x
+}
+lassign [spot xms6/G] x y
+set x [expr {$x - 4.0}]
+via1 $x $y
+via2 $x $y
+vwire metal3 $x $y $track(low,nb)
+via2 $x $track(low,nb)
+reach low nb $x
+
+# The source's wire steps left of the gate strip, and stops flush with the band's upper edge,
+# which is one contact high.
+lassign [spot xms6/S] x y
+set left [expr {$x - 0.6}]
+hwire metal1 $left $x $y
+vwire metal1 $left $y [expr {$ring_bottom - 0.07}]
 
 # The trickle's gate is reached from above, through its strip.
 lassign [spot xms1/G] - gate_y
@@ -263,6 +351,23 @@ set en_end [expr {[lindex [extent xmnd] 2] + 1.0}]
 reach mid en $en_end
 
 # TRACKS
+# Nets on one level keep 0.3 um between their spans, via pads included.
+foreach key [array names reaches] {
+    set span($key) [list [expr {[tcl::mathfunc::min {*}$reaches($key)] - 0.2}] [expr {[tcl::mathfunc::max {*}$reaches($key)] + 0.2}]]
+}
+foreach a [array names span] {
+    foreach b [array names span] {
+        if {[string compare $a $b] >= 0 || [lindex [split $a ,] 0] ne [lindex [split $b ,] 0] || $track($a) != $track($b)} {
+            continue
+        }
+        lassign $span($a) a1 a2
+        lassign $span($b) b1 b2
+        if {$a1 < $b2 + 0.3 && $b1 < $a2 + 0.3} {
+            error "tracks $a and $b overlap"
+        }
+    }
+}
+
 foreach key [array names reaches] {
     hwire metal2 [tcl::mathfunc::min {*}$reaches($key)] [tcl::mathfunc::max {*}$reaches($key)] $track($key)
 }

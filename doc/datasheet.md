@@ -44,7 +44,7 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 
 | Block | Main devices | Current at tt |
 |---|---|---|
-| bias | beta multiplier, unit PMOS 4/4 um and NMOS 2/4 um, rppd 4 x 64 um, DC start-up trickle | 4.4 uA |
+| bias | beta multiplier, unit PMOS 4/4 um and NMOS 2/4 um, rppd 4 x 57.5 um, DC start-up kick and a boost released at the working point | 4.8 uA |
 | ea | tail 8 uA, input pair 2 x 24/3 um, fold sinks 18/12 um, wide-swing PMOS cascode load | 16.9 uA |
 | buffer | PMOS follower 40/0.4 um on its own n-well, ten pb units | 19.8 uA |
 | miller | Rz 15.7 kOhm (rppd 1/61 um), Cc 3.2 pF (cap_cmim 46.2 um square) | none |
