@@ -2,10 +2,12 @@ Design review of the plan
 =========================
 
 The plan was reviewed before any circuit was designed, by hand calculation only, and a second set of
-cases was raised later against the plan and the specification. The table keeps each failing case,
-how serious it was, what we changed, and the test or run that covers it. "Row" names a row of
-``signoff/homeward_rail.toml`` or of the locked limits it includes. Every state below is on the
-schematic netlist; the drawn core is not built yet.
+cases was raised later against the plan and the specification. The first circuit and the lock-out
+change were reviewed again (cases B and U). The table keeps each failing case, how serious it was,
+what we changed, and the test or run that covers it. "Row" names a row of
+``signoff/homeward_rail.toml`` or of the locked limits it includes. A state marked extracted comes
+from benches that simulate the drawn core (bias, ea, buffer, miller, divider) from its Magic
+extraction with the rest on the schematic, which is how ``signoff run`` runs every row.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +23,8 @@ schematic netlist; the drawn core is not built yet.
        inner Miller loop peaks.
      - serious
      - Rz zero at about 4 times the zero-load unity gain, with beta gm1 Rz at 0.28 to 0.30 (Rz 15.7 kOhm,
-       Cc 4 pF, gm1 near 37 uS). The buffer follower was made smaller to damp the inner loop.
+       gm1 near 37 uS, Cc now 3.2 pF after B9). The buffer follower was made smaller to damp the inner
+       loop.
      - Row phase_margin (every crossing printed by the stb bench) and row full_load_ring (10 to 10.5 mA
        in 10 ns). Both met at every corner; one crossing at every load.
    * - R2
@@ -77,7 +80,7 @@ schematic netlist; the drawn core is not built yet.
      - The quiescent budget left out branches.
      - minor
      - The budget lists cascode bias, start-up and the pgood output stage.
-     - iq prints each block's share beside iq_ua.
+     - The iq_shares bench prints each block's share on the schematic (see B8).
    * - R11
      - The output capacitor needs 18 or more MIM devices.
      - minor
@@ -87,7 +90,7 @@ schematic netlist; the drawn core is not built yet.
      - CI time is dominated by the mismatch rows.
      - minor
      - dcreg takes an operating point and a DC sweep; the planted fault aims at the short vout_low row.
-     - The time of a whole run on two cores is in the README.
+     - The time of a whole CI run on eight cores is in the README.
    * - D1
      - VOUT had no limit on the powered domain's own capacitance. With 500 pF more on VOUT at 0 mA the
        margin falls to 30.5 deg at fast_hot.
@@ -95,3 +98,72 @@ schematic netlist; the drawn core is not built yet.
      - The port table allows at most 100 pF of domain capacitance on VOUT.
      - Rows phase_margin_domain, undershoot_domain and wakeup_domain at 100 pF. Met at every corner,
        lowest margin 48.0 deg at fast_hot.
+   * - B1
+     - The amplifier swing row could not fail: out sat at VIN in open-loop saturation, and a copy with
+       the PMOS loads in triode still met it.
+     - serious
+     - ea.headroom_v is VIN minus the highest out at which the loaded gain from a DC sweep of the input
+       difference is still 60 dB. The loads went to 32/2 um and the cascodes to 40/1 um so the stage
+       keeps its gain near VIN (doc/failures/ea_load_headroom.md).
+     - Row ea_headroom at every corner, and the planted fault ea_cascode_bias_triode.patch, which the
+       row must catch. STATE_B1
+   * - B2
+     - PG went high with VOUT near 0 V while VIN ramped with EN high, and VOUT overshot to 1.27 V.
+     - serious
+     - STATE_B2_FIX
+     - STATE_B2
+   * - B3
+     - ring_decay returned 0 when it found fewer than two swings, so a sustained oscillation passed.
+     - serious
+     - The measure counts swings above a 0.5 mV floor over 6 us, returns at least 1 when the settled
+       tail still moves, and raises when the output neither rings nor settles.
+     - pytest cases of sustained 40 mV at 0.8 and 1.5 MHz, a ring with a damping ratio of 0.05 at
+       2 MHz, a flat output and an unsettled recovery, all failing, and two damped rings that pass.
+       Row full_load_ring. STATE_B3
+   * - B4
+     - loop.margins read 269.5 deg for a positive-feedback loop.
+     - serious as a measurement
+     - margins raises unless the return ratio at the lowest frequency has a positive real part within
+       45 deg of 0 deg, and the stb sweep starts at 0.1 Hz, a decade below the first pole.
+     - pytest cases of a positive-feedback loop and of a sweep that starts above the first pole, both
+       failing. Every stb run passes the check.
+   * - B5
+     - The slow and hot corner was missing.
+     - serious for margins
+     - slow_hot is the fourth corner of the lock, and every row runs there.
+     - Every row at four corners; the crossed corners of ``make crossings`` are in doc/crossings.md.
+   * - B6
+     - The bias bench under-loaded nb, and the start-up note claimed no overshoot.
+     - minor
+     - The bench carries the macro's own devices on pb and nb and 100 fF of wire each.
+       STATE_B6_FIX
+     - Row bias_startup, its mismatch row bias_startup_mismatch (20 samples at every corner) and
+       STATE_B6
+   * - B7
+     - The core and pgood had no wire loads.
+     - minor, serious after extraction
+     - The drawn core brings its extracted wiring into every bench. pgood and uvlo carry estimated
+       wire loads in their files.
+     - Every row runs on the extracted core. STATE_B7
+   * - B8
+     - The quiescent bench read device names that an extracted core renumbers.
+     - minor
+     - iq rests on the supply current, VOUT and the schematic bleed. The shares moved to the iq_shares
+       bench, which runs on the schematic only.
+     - Row quiescent on the extracted core. STATE_B8
+   * - B9
+     - Load-release overshoot had no row, and read 164 mV at slow_hot.
+     - minor
+     - Cc went from 4.0 to 3.2 pF and the bleed from 30 to 40 uA, the third of three recorded
+       attempts (doc/failures/load_release_overshoot.md).
+     - Row loadstep_overshoot at every corner. STATE_B9
+   * - B10
+     - Quiescent current at fast_hot exceeds 100 uA.
+     - minor
+     - None required, since the specification limits it at typical. The datasheet states it.
+     - STATE_B10
+   * - B11
+     - Phase margin falls below 45 deg between 100 and 200 pF of domain capacitance.
+     - minor
+     - None required, since the port table allows 100 pF. The datasheet states it.
+     - Rows phase_margin_domain, undershoot_domain and wakeup_domain at 100 pF. STATE_B11

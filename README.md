@@ -42,8 +42,10 @@ The project's own rows (quick re-enable, PG thresholds, PG through a load step, 
 
 The project needs these on the machine:
 
-- `signoff`, the project's sign-off command. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends with SIGNOFF OPEN, because the items in signoff/pending are not done yet.
+- `signoff`, the project's sign-off command. It runs every bench at every corner and holds each figure to the specification, and for the drawn cells it runs the kit's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/homeward_rail.toml ends with SIGNOFF OPEN, because the items in signoff/pending are not done yet.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+- Magic 8.3 with the kit's magicrc, which draws the core cells, and the klayout Python module of `$PYTHON_EXE`, which adds EXTBlock over the rppd bodies and draws the layout plot.
+- netgen and KLayout, which signoff runs for LVS and DRC.
 - Python 3 with numpy, scipy, matplotlib, pytest and spicelib, which `make` installs into `.venv` from requirements.txt. ngspice raw files are read with spicelib's reader.
 
 ## Use
@@ -52,21 +54,24 @@ Two commands do all the set-up:
 
 ```
 make         # the function bench at tt, printing its figures
-make test    # pytest, then the whole signoff run
+make test    # pytest, then both signoff runs
 ```
+
+`make test` draws the core first (`make layout` writes build/gds/CELL.gds), then runs `signoff run signoff/core.toml`, which judges the five drawn cells, and `signoff run signoff/homeward_rail.toml`, which runs every bench of the macro with the drawn cells taken from their extraction.
 
 A whole `signoff run` took 685 s on two cores (`taskset -c 0,1 signoff run signoff/homeward_rail.toml -j 2`, commit e774ce3). On eight cores, `bash .ci/run` on a clean clone took 222 s in all, 192 s of it in the spec check.
 
-While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ from the schematic at every corner.
+While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. Neither runs in CI.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, with core.spice and homeward_rail.spice above them |
+| layout/ | Magic Tcl for the five core cells, the EXTBlock step and the layout plot |
 | benches/ | ngspice decks, one a figure group |
-| homeward_rail/ | Python measurements: loop margins, undershoot, ringing, worst-case pick, raw-file reader, plots |
-| signoff/ | the configuration, the locked limits it includes, and the pending list |
+| homeward_rail/ | Python measurements: loop margins, undershoot, ringing, worst-case pick, raw-file reader, plots, crossed corners |
+| signoff/ | the macro's configuration, the locked limits it includes, the drawn cells' configuration core.toml, and the pending list |
 | tests/ | pytest, with tests/cases/ for inputs the project writes and tests/faults/ for planted faults |
 | doc/ | datasheet, design review table, design-failure notes and curves |
 
