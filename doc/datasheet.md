@@ -68,6 +68,22 @@ With EN low, pb is pulled to VIN and nb to VSS, so every current source is off. 
 
 When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output down until the pass conducts, and VOUT ramps at the slew rate set by Cc. PG is held low until a replica of the pass device conducts about 10 uA, then follows its comparator. VOUT is within 2% with PG high 1.6 to 3.7 us after EN rises at 1 mA.
 
+## Layout
+
+We drew the five core cells in Magic from the kit's device generators, one Tcl script a cell under layout/, and every bench of the macro simulates them from Magic's extraction with their wire capacitance. The pass array, bleed, output capacitor and pgood stay schematic with estimated wire loads. `signoff run signoff/core.toml` judges the drawn cells alone with the kit's DRC deck, LVS and extraction, at tt, slow_cold and fast_hot, with one row on each cell.
+
+| Cell | Drawing | Area (um2) | Wiring (fF) | Row on the cell alone |
+|---|---|---|---|---|
+| bias | beta multiplier with the resistor bank in one guard ring, start-up kick beside the trickle drain | 2424.5 | 138.7 | pb mirror current 1.2 to 3.5 uA |
+| ea | input pair ABBA with a dummy finger at each end, cross-coupled fold sinks, loads ABBAABBA | 1839.4 | 187.3 | gain at mid swing at least 75 dB |
+| buffer | follower in its own n-well beside the ten-unit source | 508.7 | 42.3 | level shift 0.50 to 0.80 V |
+| miller | Rz beside a single 46.2 um cap_cmim square | 3779.5 | 47.6 | Cc 2.7 to 3.7 pF, Rz 10 to 200 kOhm |
+| divider | 26 units interleaved in pairs with a dummy at each end | 2530.5 | 188.2 | fb ratio 0.4985 to 0.5015 |
+
+Areas and wiring are the figures of `signoff run signoff/core.toml` on the extracted cells. A planted slip in the divider script, a string left one unit short, must fail LVS there. The plot below is drawn from the GDS by `make layout_plot` (layout/plot_core.py), left to right bias, ea, buffer, miller and divider.
+
+![The five drawn core cells](layout.png)
+
 ## Electrical characteristics
 
 The table is spec/table.md of a whole `signoff run signoff/homeward_rail.toml` of commit e774ce3, on the schematic at tt, slow_cold and fast_hot (see the README for the corners). Every figure in it is from the schematic. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet.
