@@ -108,10 +108,13 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - Row ea_headroom at every corner, and the planted fault ea_cascode_bias_triode.patch, which the
        row must catch. STATE_B1
    * - B2
-     - PG went high with VOUT near 0 V while VIN ramped with EN high, and VOUT overshot to 1.27 V.
+     - PG goes high with VOUT near 0 V while VIN ramps with EN tied to VIN; VOUT then overshoots to
+       1.27 V.
      - serious
-     - STATE_B2_FIX
-     - STATE_B2
+     - The uvlo block of the plan, which makes ena from EN and VIN for every other block.
+     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
+       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
+       wired in yet (signoff/pending, uvlo and poweron).
    * - B3
      - ring_decay returned 0 when it found fewer than two swings, so a sustained oscillation passed.
      - serious
@@ -140,11 +143,12 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - Row bias_startup, its mismatch row bias_startup_mismatch (20 samples at every corner) and
        STATE_B6
    * - B7
-     - The core and pgood had no wire loads.
+     - The core and pgood had no estimated wire loads.
      - minor, serious after extraction
-     - The drawn core brings its extracted wiring into every bench. pgood and uvlo carry estimated
-       wire loads in their files.
-     - Every row runs on the extracted core. STATE_B7
+     - The drawn core brings its extracted wiring into every bench. pgood keeps its estimate in its
+       file.
+     - Every row runs on the extracted core. The pgood estimate comes with the lock-out change and is
+       open with it.
    * - B8
      - The quiescent bench read device names that an extracted core renumbers.
      - minor
@@ -167,3 +171,40 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - minor
      - None required, since the port table allows 100 pF. The datasheet states it.
      - Rows phase_margin_domain, undershoot_domain and wakeup_domain at 100 pF. STATE_B11
+   * - U1
+     - A 2.20 to 2.40 V window cannot be held without a reference.
+     - serious
+     - The rising threshold may lie anywhere from 1.90 to 2.45 V. The trip is two diode drops plus a
+       density step, so temperature cancels to first order.
+     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
+       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
+       wired in yet (signoff/pending, uvlo and poweron).
+   * - U2
+     - A lagging VREF defeats the lock-out and PG.
+     - serious
+     - The lock-out uses no VREF, and the datasheet is to state that VREF must be valid before VIN
+       reaches 1.90 V where EN is tied to VIN.
+     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
+       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
+       wired in yet (signoff/pending, uvlo and poweron).
+   * - U3
+     - The lock-out's own figures had no bench and its falling side was never run.
+     - serious
+     - A uvlo bench with the real enable gate load, VIN up and down, EN pulses and a DC start-up
+       check, and a falling ramp in a poweron bench.
+     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
+       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
+       wired in yet (signoff/pending, uvlo and poweron).
+   * - U4
+     - The 0.3 us allowance read for both EN edges.
+     - minor
+     - EN falling drives ena low through the output gate alone.
+     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
+       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
+       wired in yet (signoff/pending, uvlo and poweron).
+   * - U5
+     - slow_hot is not the corner of least bias current.
+     - minor
+     - The reason given for slow_hot is its measured undershoot and overshoot, and slow_cold stays the
+       budget corner for bias current and pass drive.
+     - The README's corner table gives each corner's reason. Done.
