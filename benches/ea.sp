@@ -62,24 +62,26 @@ set gain_value = $&gain
 * HIGH SWING
 * A coarse sweep finds the input difference that puts out at VIN - 0.4 V, and a fine one around it
 * reads the loaded gain. The highest out where that gain is still 60 dB sets the headroom.
+* Where out never reaches VIN - 0.4 V, no out level near VIN has the gain, and the headroom reads
+* all of VIN. The measure keeps its 1 V start value when it finds no crossing.
 dc vdifference -40m 40m 100u
+let difference_at_target = 1
 meas dc difference_at_target when v(out_swing)=$target_value rise=1
-let fine_start = difference_at_target - 4m
-let fine_stop = difference_at_target + 1m
-set fine_start_value = $&fine_start
-set fine_stop_value = $&fine_stop
-dc vdifference $fine_start_value $fine_stop_value 2u
-let loaded_gain = deriv(v(out_swing))
-let passing = loaded_gain ge 1000
-let out_highest = vecmax(v(out_swing) * passing)
-let headroom = $vin_value - out_highest
-set headroom_value = $&headroom
-let out_values = v(out_swing)
-meas dc gain_at_target find loaded_gain when out_values=$target_value rise=1
-let gain_target_db = db(gain_at_target)
-let gain_peak_db = db(vecmax(loaded_gain))
-echo "gain_peak_db = $&gain_peak_db"
-echo "gain_target_db = $&gain_target_db"
+set headroom_value = $vin_value
+if difference_at_target lt 0.5
+  let fine_start = difference_at_target - 4m
+  let fine_stop = difference_at_target + 1m
+  set fine_start_value = $&fine_start
+  set fine_stop_value = $&fine_stop
+  dc vdifference $fine_start_value $fine_stop_value 2u
+  let loaded_gain = deriv(v(out_swing))
+  let passing = loaded_gain ge 1000
+  let out_highest = vecmax(v(out_swing) * passing)
+  let headroom = $vin_value - out_highest
+  set headroom_value = $&headroom
+  let gain_peak_db = db(vecmax(loaded_gain))
+  echo "gain_peak_db = $&gain_peak_db"
+end
 
 * OFFSET AFTER EN RISES
 tran 10n 30u
