@@ -142,9 +142,12 @@ The function and stb benches were run once at the crossings of the specification
 | ss, -20 C, 2.5 V, bcs passives | 0.0061% | 63.6 deg |
 | ff, 85 C, 3.3 V, wcs passives | 0.0038% | 59.8 deg |
 
-Each block's own bench was also run at these crossings with plain ngspice while it was designed, and every block kept working. Mismatch has been run on the dcreg and ea benches only.
+These runs predate the drawn core. `make crossings` now runs each block's shortest bench at crossed corners into doc/crossings.md, and it has not been run on the drawn core yet.
 
 ## Known limits
+
+- The VIN lock-out is not in the macro yet, so EN must be driven and held low until VIN is in range. With EN tied to VIN, PG can rise while VOUT is still near 0 V.
+- The load-release overshoot meets its 150 mV row at slow_hot with about 1 mV to spare, and the 100 pF domain margin at fast_hot is near 47 deg (doc/failures/load_release_overshoot.md).
 
 - PSR at 1 MHz is -3.1 to -3.6 dB against the stretch goal of -20 dB. 1 MHz lies above the loop's unity gain.
 - Undershoot is 87 to 97 mV, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
