@@ -16,27 +16,14 @@ The circuit is the three-stage capless regulator: a PMOS-input folded-cascode er
 
 ## Results
 
-The figures below are the worst over the corners tt, slow_cold and fast_hot, from spec/table.md of a whole `signoff run signoff/homeward_rail.toml` of commit e774ce3. All of them come from the schematic netlist. The core is not drawn yet, and the Verilog-A model is not built yet.
+doc/datasheet.md holds the table of every row, from the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit e4b8088, at tt, slow_cold, slow_hot and fast_hot, with the five core cells simulated from their Magic extraction. `signoff run signoff/core.toml` passes DRC, LVS and extraction for all five cells. The Verilog-A model and the VIN lock-out are not in yet (signoff/pending).
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| VOUT error, whole circuit, every corner | at most 3% | 0.007% | slow_cold |
-| Phase margin at 0, 0.1, 1 and 10 mA | at least 45 deg | 59.8 deg | fast_hot, 0 mA |
-| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 96.6 mV | fast_hot |
-| Wake-up to VOUT within 2% and PG high, 1 mA | at most 10 us | 3.70 us | slow_cold |
-| Wake-up, stretch | at most 5 us | 3.70 us | slow_cold |
-| Lowest and highest VOUT over load and line | 1.164 to 1.236 V | 1.1999 to 1.2000 V | every corner |
-| VOUT with mismatch, 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1908 to 1.2084 V | fast_hot |
-| PSR at 1 kHz, 10 mA | at most -36 dB | -55.7 dB | slow_cold |
-| PSR at 1 MHz, stretch | at most -20 dB | -3.1 dB (missed) | slow_cold |
-| Quiescent current, zero load, tt | at most 100 uA | 81.1 uA | tt |
-| Power-down current at 3.3 V and 85 C | at most 1 uA | 0.074 uA | fast_hot |
-| Bias start-up | at most 5 us | 1.92 us | slow_cold |
-| Amplifier high swing below VIN | at most 0.4 V | 0 V | every corner |
-| Pass current at 1.0 V source-gate voltage | at least 10 mA | 12.3 mA | slow_cold |
-| Model undershoot against transistors | at most 20% | not measured | model not built |
-
-The project's own rows (quick re-enable, PG thresholds, PG through a load step, amplifier offset, ringing at full load, and 100 pF of domain capacitance on VOUT) are in the datasheet's table and are all met.
+| Corner | Process | VIN | Temperature | rppd and MIM | Why |
+|---|---|---|---|---|---|
+| tt | tt | 3.0 V | 27 C | typical | typical |
+| slow_cold | ss | 2.5 V | -20 C | high R, high C | least bias current and pass drive |
+| slow_hot | ss | 2.5 V | 85 C | high R, high C | largest undershoot and load-release overshoot |
+| fast_hot | ff | 3.3 V | 85 C | low R, low C | leakage and stability |
 
 ## Tools
 
@@ -59,7 +46,7 @@ make test    # pytest, then both signoff runs
 
 `make test` draws the core first (`make layout` writes build/gds/CELL.gds), then runs `signoff run signoff/core.toml`, which judges the five drawn cells, and `signoff run signoff/homeward_rail.toml`, which runs every bench of the macro with the drawn cells taken from their extraction.
 
-A whole `signoff run` took 685 s on two cores (`taskset -c 0,1 signoff run signoff/homeward_rail.toml -j 2`, commit e774ce3). On eight cores, `bash .ci/run` on a clean clone took 222 s in all, 192 s of it in the spec check.
+One whole `bash .ci/run` on a clean clone, both signoff runs included, took 579 s on eight cores (commit e4b8088).
 
 While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. Neither runs in CI.
 

@@ -86,38 +86,44 @@ Areas and wiring are the figures of `signoff run signoff/core.toml` on the extra
 
 ## Electrical characteristics
 
-The table is spec/table.md of a whole `signoff run signoff/homeward_rail.toml` of commit e774ce3, on the schematic at tt, slow_cold and fast_hot (see the README for the corners). Every figure in it is from the schematic. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet.
+The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit e4b8088, at tt, slow_cold, slow_hot and fast_hot. The five core cells are simulated from their Magic extraction and the rest from the schematic, which the Status column calls extracted. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet, and the lock-out rows are not in the configuration yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit wakes, regulates and flags power-good, typical corner | at most 3 | 0.0044167 | % | tt | 0.0044167 | 0.0044167 | met on the schematic |
-| Whole circuit wakes, regulates and flags power-good, every corner | at most 3 | 0.007 | % | slow_cold | 0.0025833 | 0.007 | met on the schematic |
-| Loop phase margin at 0, 0.1, 1 and 10 mA | at least 45 | 59.833 | deg | fast_hot iload=0 | 59.833 | 99.313 | met on the schematic |
-| Undershoot, 0.1 to 10 mA step with 1 us edges | at most 150 | 96.554 | mV | fast_hot ihigh=10m ilow=0.1m tedge=1u | 87.205 | 96.554 | met on the schematic |
-| Wake-up from EN to Vout within 2% with power-good high, 1 mA | at most 10 | 3.6962 | us | slow_cold iload=1m | 1.6371 | 3.6962 | met on the schematic |
-| Wake-up within 5 us (stretch) | at most 5 | 3.6962 | us | slow_cold iload=1m | 1.6371 | 3.6962 | met on the schematic (stretch) |
-| Lowest Vout over load and line, every corner | at least 1.164 | 1.1999 | V | slow_cold vdd=2.5 | 1.1999 | 1.2 | met on the schematic |
-| Highest Vout over load and line, every corner | at most 1.236 | 1.2 | V | fast_hot vdd=2.5 | 1.2 | 1.2 | met on the schematic |
-| Lowest Vout over load with mismatch, mean - 3 sigma | at least 1.164 | 1.1908 | V | fast_hot, 3sigma of 20 samples | 1.1908 | 1.2083 | met on the schematic |
-| Highest Vout over load with mismatch, mean + 3 sigma | at most 1.236 | 1.2084 | V | fast_hot, 3sigma of 20 samples | 1.1909 | 1.2084 | met on the schematic |
-| PSR at 1 kHz, 10 mA | at most -36 | -55.744 | dB | slow_cold iload=10m | -58.607 | -55.744 | met on the schematic |
-| PSR at 1 MHz, 10 mA (stretch) | at most -20 | -3.0734 | dB | slow_cold iload=10m | -3.5964 | -3.0734 | missed on the schematic (stretch) |
-| Quiescent input current at zero load, bleed included | at most 100 | 81.052 | uA | tt iload=0 | 81.052 | 81.052 | met on the schematic |
-| Power-down input current at 3.3 V and 85 C | at most 1 | 0.07398 | uA | fast_hot temp=85 vdd=3.3 | 0.0047606 | 0.07398 | met on the schematic |
-| Beta-multiplier start-up, EN to 90% of final current, worst of first start and restart | at most 5 | 1.9163 | us | slow_cold | 1.0504 | 1.9163 | met on the schematic |
-| Error-amplifier output high swing, distance below VIN, loaded by the buffer | at most 0.4 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Whole circuit wakes, regulates and flags power-good, typical corner | at most 3 | 0.0088333 | % | tt | 0.0088333 | 0.0088333 | met on the schematic |
+| Whole circuit wakes, regulates and flags power-good, every corner | at most 3 | 0.012 | % | slow_hot | 0.0088333 | 0.012 | met on the schematic |
+| Loop phase margin at 0, 0.1, 1 and 10 mA | at least 45 | 58.675 | deg | fast_hot iload=0 | 58.675 | 97.877 | met on the schematic |
+| Undershoot, 0.1 to 10 mA step with 1 us edges | at most 150 | 110.15 | mV | slow_hot ihigh=10m ilow=0.1m tedge=1u | 84.115 | 110.15 | met on the schematic |
+| Wake-up from EN to Vout within 2% with power-good high, 1 mA | at most 10 | 3.5705 | us | slow_cold iload=1m | 1.727 | 3.5705 | met on the schematic |
+| Wake-up within 5 us (stretch) | at most 5 | 3.5705 | us | slow_cold iload=1m | 1.727 | 3.5705 | met on the schematic (stretch) |
+| Lowest Vout over load and line, every corner | at least 1.164 | 1.1999 | V | slow_hot vdd=3.3 | 1.1999 | 1.1999 | met on the schematic |
+| Highest Vout over load and line, every corner | at most 1.236 | 1.2 | V | fast_hot vdd=2.5 | 1.1999 | 1.2 | met on the schematic |
+| Lowest Vout over load with mismatch, mean - 3 sigma | at least 1.164 | 1.1899 | V | fast_hot, 3sigma of 20 samples | 1.1899 | 1.2098 | met on the schematic |
+| Highest Vout over load with mismatch, mean + 3 sigma | at most 1.236 | 1.2098 | V | fast_hot, 3sigma of 20 samples | 1.19 | 1.2098 | met on the schematic |
+| PSR at 1 kHz, 10 mA | at most -36 | -56.824 | dB | slow_hot iload=10m | -60.154 | -56.824 | met on the schematic |
+| PSR at 1 MHz, 10 mA (stretch) | at most -20 | -3.2209 | dB | slow_hot iload=10m | -4.2311 | -3.2209 | missed on the schematic (stretch) |
+| Quiescent input current at zero load, bleed included | at most 100 | 91.358 | uA | tt iload=0 | 91.358 | 91.358 | met on the schematic |
+| Power-down input current at 3.3 V and 85 C | at most 1 | 0.073782 | uA | fast_hot temp=85 vdd=3.3 | 0.0047623 | 0.073782 | met on the schematic |
+| Beta-multiplier start-up, EN to 90% of final current, worst of first start and restart | at most 5 | 1.7873 | us | slow_hot | 0.82649 | 1.7873 | met |
+| Error-amplifier output high swing, distance below VIN, loaded by the buffer | at most 0.4 | 0.31811 | V | fast_hot | 0.20421 | 0.31811 | met |
 | Pass-device current at 1.0 V source-gate voltage and 1.3 V source-drain voltage | at least 10 | 12.296 | mA | slow_cold | 12.296 | 12.296 | met on the schematic |
 | Model undershoot against transistors, 0.1 to 10 mA with 1 us edges | at most 20 |  | % |  |  |  | not measured |
 | PG rises exactly once after a short power-down | at least 1, at most 1 | 1 |  | tt iload=0 toff=0.2u | 1 | 1 | met on the schematic |
-| Lowest VOUT once PG is high after a short power-down | at least 1 | 1.1814 | V | slow_cold iload=10m toff=0.2u | 1.1814 | 1.1987 | met on the schematic |
+| Lowest VOUT once PG is high after a short power-down | at least 1 | 1.1853 | V | slow_cold iload=10m toff=5u | 1.1853 | 1.1998 | met on the schematic |
 | PG stays high through the 0.1 to 10 mA load step | at most 0 | 0 |  | tt ihigh=10m ilow=0.1m tedge=1u | 0 | 0 | met on the schematic |
-| PG rising threshold as a share of 1.2 V | at least 91, at most 95 | 93.776 | % | fast_hot | 93.603 | 93.776 | met on the schematic |
+| Load-release overshoot, 10 to 0.1 mA in 1 us | at most 150 | 149.31 | mV | slow_hot ihigh=10m ilow=0.1m tedge=1u | 116.67 | 149.31 | met on the schematic |
+| PG rising threshold as a share of 1.2 V | at least 91, at most 95 | 93.807 | % | slow_hot | 93.602 | 93.807 | met on the schematic |
 | PG falling threshold | at most 1 | 0.96881 | V | slow_cold | 0.9674 | 0.96881 | met on the schematic |
-| Amplifier input-referred offset, mean and 3 sigma | at least -7, at most 7 | 2.9743 | mV | tt, 3sigma of 20 samples | -2.8008 | 2.9743 | met on the schematic |
-| Second to first ring swing after a 10 to 10.5 mA step in 10 ns | at most 0.25 | 0.1593 |  | slow_cold ihigh=10m istep=0.5m tedge=10n | 0.154 | 0.1593 | met on the schematic |
-| Loop phase margin at 0, 0.1, 1 and 10 mA with 100 pF of domain capacitance | at least 45 | 48.014 | deg | fast_hot cdomain=100p iload=0 | 48.014 | 98.965 | met on the schematic |
-| Undershoot, 0.1 to 10 mA in 1 us, with 100 pF of domain capacitance | at most 150 | 102.26 | mV | fast_hot cdomain=100p ihigh=10m ilow=0.1m tedge=1u | 89.907 | 102.26 | met on the schematic |
-| Wake-up at 1 mA with 100 pF of domain capacitance | at most 10 | 3.6914 | us | slow_cold cdomain=100p iload=1m | 1.6299 | 3.6914 | met on the schematic |
+| Amplifier input-referred offset, mean and 3 sigma | at least -7, at most 7 | -3.7601 | mV | tt, 3sigma of 20 samples | -3.7601 | 3.3835 | met |
+| Second to first ring swing after a 10 to 10.5 mA step in 10 ns | at most 0.25 | 0 |  | tt ihigh=10m istep=0.5m tedge=10n | 0 | 0 | met on the schematic |
+| Bias mirror overshoot at start-up with the macro's loads | at most 25 | 0 | % | tt | 0 | 0 | met |
+| PG rising threshold as a share of 1.2 V, every mismatch sample | at least 91, at most 95 | 94.403 | % | slow_hot sample 6 | 93.188 | 94.403 | met on the schematic |
+| PG falling threshold, every mismatch sample | at most 1 | 0.97298 | V | slow_cold sample 15 | 0.96089 | 0.97298 | met on the schematic |
+| Beta-multiplier start-up, every mismatch sample must start | at most 5 | 2.2418 | us | slow_hot sample 20 | 0.67087 | 2.2418 | met |
+| Loop phase margin at 0 and 10 mA, every mismatch sample | at least 45 | 60.06 | deg | tt iload=0 sample 1 | 60.06 | 97.762 | met on the schematic |
+| Loop phase margin at 0, 0.1, 1 and 10 mA with 100 pF of domain capacitance | at least 45 | 46.982 | deg | fast_hot cdomain=100p iload=0 | 46.982 | 97.432 | met on the schematic |
+| Undershoot, 0.1 to 10 mA in 1 us, with 100 pF of domain capacitance | at most 150 | 114.98 | mV | slow_hot cdomain=100p ihigh=10m ilow=0.1m tedge=1u | 87.791 | 114.98 | met on the schematic |
+| Wake-up at 1 mA with 100 pF of domain capacitance | at most 10 | 3.5648 | us | slow_cold cdomain=100p iload=1m | 1.7201 | 3.5648 | met on the schematic |
 
 ## Curves
 
