@@ -26,12 +26,14 @@ let bias_ua = (abs(@n.xdut.xloop.xcore.xbias.xmp1.nsg13_hv_pmos[ids]) + abs(@n.x
 let ea_ua = (abs(@n.xdut.xloop.xcore.xea.xtail.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xload2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xbiasn_source.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xea.xoff.nsg13_hv_pmos[ids])) * 1e6
 let buffer_ua = (abs(@n.xdut.xloop.xcore.xbuffer.xsource.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbuffer.xoff.nsg13_hv_pmos[ids])) * 1e6
 let bleed_op_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) * 1e6
+let uvlo_ua = (abs(@n.xdut.xloop.xuvlo.xtop_diode.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xuvlo.xmirror_diode.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xuvlo.xmirror_out.nsg13_hv_pmos[ids])) * 1e6
 let total_op_ua = abs(i(vsup)) * 1e6
-let divider_pgood_ua = total_op_ua - bias_ua - ea_ua - buffer_ua - bleed_op_ua
+let divider_pgood_ua = total_op_ua - bias_ua - ea_ua - buffer_ua - bleed_op_ua - uvlo_ua
 echo "bias_ua = $&bias_ua"
 echo "ea_ua = $&ea_ua"
 echo "buffer_ua = $&buffer_ua"
 echo "bleed_op_ua = $&bleed_op_ua"
+echo "uvlo_ua = $&uvlo_ua"
 echo "divider_pgood_ua = $&divider_pgood_ua"
 echo "total_op_ua = $&total_op_ua"
 

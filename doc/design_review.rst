@@ -95,3 +95,42 @@ schematic netlist; the drawn core is not built yet.
      - The port table allows at most 100 pF of domain capacitance on VOUT.
      - Rows phase_margin_domain, undershoot_domain and wakeup_domain at 100 pF. Met at every corner,
        lowest margin 48.0 deg at fast_hot.
+   * - B2
+     - PG goes high with VOUT near 0 V while VIN ramps with EN tied to VIN; VOUT then overshoots to
+       1.27 V.
+     - serious
+     - The uvlo block makes ena from EN and VIN, and every other block takes its enable from ena
+       (doc/failures/pgood_power_on.md).
+     - Rows poweron_single_pg_edge, poweron_pg_honest, poweron_vout_peak and poweron_regulate, 10 and
+       200 us ramps at every corner. All met except poweron_vout_peak at fast_hot with the 10 us ramp,
+       1.261 V, from line-ramp tracking (doc/failures/line_ramp_tracking.md, signoff/pending).
+   * - B7
+     - pgood and the other schematic blocks had no estimated wire loads.
+     - minor
+     - Wire estimates in ip/pgood.spice and ip/uvlo.spice.
+     - Every bench that includes them; pgood bench rows at tt and slow_cold.
+   * - U1
+     - A 2.20 to 2.40 V window cannot be held without a reference.
+     - serious
+     - The rising threshold lies between 1.90 and 2.45 V. The trip is two diode drops plus a scaled
+       density step, so temperature cancels to first order.
+     - Row uvlo_rise, 20 samples at every corner: 2.024 to 2.292 V (mean and 3 sigma).
+   * - U2
+     - A lagging VREF defeats the lock-out and PG.
+     - serious
+     - uvlo uses no VREF; the datasheet states that VREF must be valid before VIN reaches 1.90 V
+       where EN is tied to VIN.
+     - poweron bench ramps VREF with VIN, valid from VIN = 1.5 V.
+   * - U3
+     - The lock-out's own figures had no bench and its falling side was never run.
+     - serious
+     - uvlo bench with the real ena and enb gate load, sweeps up and down, EN pulses and a DC start-up
+       check; a falling ramp in poweron.
+     - Rows uvlo_rise, uvlo_fall_floor, uvlo_hysteresis, uvlo_off_current, uvlo_fall_delay and
+       uvlo_rise_delay. Met at every corner; falling threshold at least 1.830 V and hysteresis at least
+       0.117 V (mean - 3 sigma).
+   * - U4
+     - The 0.3 us allowance read for both EN edges.
+     - minor
+     - EN falling drives ena low through the output NAND alone.
+     - Row uvlo_fall_delay, 5.4 to 6.6 ns, and row uvlo_rise_delay, 0.023 to 0.044 us.

@@ -3,14 +3,16 @@
 .include bleed.spice
 .include cout.spice
 .include pgood.spice
+.include uvlo.spice
 
 * The stability bench opens the loop between fb and fbin, so the loop is netlisted once, here.
 .subckt homeward_rail_loop vin vss en vref vout pg fb fbin
-xcore vin vss en vref gate vout fb fbin pgr pgf pb nb enb core
+xuvlo vin vss en ena uvlo
+xcore vin vss ena vref gate vout fb fbin pgr pgf pb nb enb core
 xpass vin gate vout pass
 xbleed vout vss nb bleed
 xcout vout vss cout
-xpgood vin vss en enb pb vref pgr pgf gate pg pgood
+xpgood vin vss ena enb pb vref pgr pgf gate pg pgood
 .ends homeward_rail_loop
 
 .subckt homeward_rail vin vss en vref vout pg

@@ -32,13 +32,13 @@ xnand_pa pgb good vin vin sg13_hv_pmos w=1u l=0.5u     $ NAND of good and ready
 xnand_pb pgb ready vin vin sg13_hv_pmos w=1u l=0.5u     $ NAND of good and ready
 xnand_na pgb good stack vss sg13_hv_nmos w=1u l=0.5u     $ doubled for the series stack
 xnand_nb stack ready vss vss sg13_hv_nmos w=1u l=0.5u     $ doubled for the series stack
-xpg_p pg pgb vin vin sg13_hv_pmos w=2u l=0.5u     $ drives 50 fF and the tap gates in under 1 ns
-xpg_n pg pgb vss vss sg13_hv_nmos w=1u l=0.5u     $ drives 50 fF and the tap gates in under 1 ns
+xpg_p pg_drive pgb vin vin sg13_hv_pmos w=2u l=0.5u     $ drives 50 fF and the tap gates in under 1 ns
+xpg_n pg_drive pgb vss vss sg13_hv_nmos w=1u l=0.5u     $ drives 50 fF and the tap gates in under 1 ns
 
 * HOLD
 * The replica shares the pass device's gate and source. It outruns the sink once the pass carries
 * about 10 uA, and the latch then releases PG for the rest of the enable.
-xreplica sense gate vin vin sg13_hv_pmos w=100u l=0.4u ng=10     $ 1/30 of the pass device
+xreplica sense gate_local vin vin sg13_hv_pmos w=100u l=0.4u ng=10     $ 1/30 of the pass device
 xsink_src nbias pb vin vin sg13_hv_pmos w=1u l=4u     $ quarter unit, 0.5 uA
 xsink_diode nbias nbias vss vss sg13_hv_nmos w=1u l=4u     $ local NMOS bias, pgood has no nb
 xsink sense nbias vss vss sg13_hv_nmos w=1u l=8u     $ half the diode, about 0.25 uA
@@ -54,5 +54,29 @@ xset_p1 set_stack sense vin vin sg13_hv_pmos w=1u l=0.5u     $ series pair of th
 xset_p2 readyb ready set_stack vin sg13_hv_pmos w=1u l=0.5u     $ series pair of the set NOR
 xset_n1 readyb sense vss vss sg13_hv_nmos w=0.5u l=0.5u     $ minimum
 xset_n2 readyb ready vss vss sg13_hv_nmos w=0.5u l=0.5u     $ minimum
+
+* WIRE LOADS
+* Estimate: PG runs 300 um on Metal2, 0.5 um wide, to its pin; the tap gates hang on the pin side.
+rpg pg_drive pg 50
+cpg_drive pg_drive vss 15f
+cpg pg vss 15f
+* Estimate: the replica gate is a 150 um Metal2 spur off the pass gate bus.
+rgate gate gate_local 25
+cgate_local gate_local vss 15f
+* Estimate: 100 um of Metal2 from the divider taps and 200 um from the VREF pin.
+cpgr pgr vss 10f
+cpgf pgf vss 10f
+cref ref vss 20f
+* Estimate: 20 to 40 um of Metal1 on each internal node.
+ctap tap vss 3f
+co1 o1 vss 4f
+co2 o2 vss 4f
+cstage stage vss 3f
+cgood good vss 2f
+cpgb pgb vss 2f
+csense sense vss 3f
+cnbias nbias vss 3f
+cready ready vss 2f
+creadyb readyb vss 2f
 
 .ends

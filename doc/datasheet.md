@@ -16,6 +16,7 @@ The loop is the published three-stage capless regulator. A PMOS-input folded-cas
        └───────────┘              │   └── Cc ── Rz ─────────────────┴── VOUT ──┬── Cout 150 pF
   VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 30 uA
   PG ◄── pgood ◄── pgr, pgf ◄── divider                                           └── load
+  EN, VIN ── uvlo ── ena (enable of every other block)
 ```
 
 We changed four things from the 130 nm, 2.7 V, 50 mA original that the reference notes describe:
@@ -24,6 +25,7 @@ We changed four things from the 130 nm, 2.7 V, 50 mA original that the reference
 - The load is 10 mA and the on-chip output capacitance 150 pF, scaled to this domain. The pass device and the bleed shrink with the load, and the output pole at zero load sits near 1 MHz.
 - The amplifier is a folded cascode and the buffer a PMOS follower, so the pass gate can rise to within a few hundred millivolts of VIN at light load. An NMOS follower, as in the original, would stop a threshold below the amplifier output.
 - An enable path pulls the pass gate and the amplifier output to VIN and turns every bias off, for duty-cycled use. PG is held low after each enable until the pass device conducts, so a quick re-enable gives one clean PG edge.
+- A VIN lock-out keeps the whole macro in power-down until VIN is high enough to regulate, so EN may be tied to VIN.
 
 ## Pins
 
@@ -31,10 +33,12 @@ We changed four things from the 130 nm, 2.7 V, 50 mA original that the reference
 |---|---|---|---|
 | VIN | supply | 2.5 to 3.3 V | input rail, and the supply of every block |
 | VSS | ground | 0 V | substrate and return |
-| EN | input | CMOS to VIN | high regulates, low powers down; it must be driven to the VIN level |
-| VREF | input | 0.6 V | reference from the chip's bandgap; draws only gate leakage |
+| EN | input | CMOS to VIN | high regulates, low powers down; it must be driven to the VIN level, and may be tied to VIN |
+| VREF | input | 0.6 V | reference from the chip's bandgap; draws only gate leakage; must be within tolerance whenever the lock-out releases |
 | VOUT | output | 1.2 V, 0 to 10 mA | regulated rail, at 0 V in power-down; at most 100 pF of domain capacitance |
-| PG | output | CMOS to VIN | high while VOUT is regulated; low in power-down |
+| PG | output | CMOS to VIN | high while VOUT is regulated; low in power-down and while VIN is below the lock-out threshold |
+
+Where EN is tied to VIN, VREF must be valid before VIN reaches 1.90 V, the lowest rising threshold of the lock-out. VOUT and the PG thresholds follow VREF, so a reference that lags VIN would let the macro regulate to twice a low VREF with PG high.
 
 The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, local decoupling). More than that lowers the light-load output pole too far: 500 pF more leaves 30.5 deg of phase margin at fast_hot with no load.
 
@@ -53,6 +57,9 @@ The block currents are the shares that the iq bench prints at tt. The divider an
 | bleed | sg13_hv_nmos 30/4 um, 15 nb units | 30.1 uA |
 | cout | 18 cap_cmim units of 74.5 um square, 99,900 um2, 150 pF | none |
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
+| uvlo | PMOS and NMOS diodes with a 1.2 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.1 uA |
+
+The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.4 uA at fast_hot. The iq bench reads 84.2 uA for the whole macro at tt with it (`signoff sim signoff/homeward_rail.toml iq --corner tt`, schematic).
 
 The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. The outstage bench, run with plain ngspice while the block was designed, measured 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
 
@@ -67,6 +74,38 @@ PG rises when VOUT passes about 93.7% of 1.2 V, measured on the 14/26 tap, and f
 With EN low, pb is pulled to VIN and nb to VSS, so every current source is off. The amplifier output and the pass gate are pulled to VIN, VOUT falls to 0 V through the divider and the load, and PG is low. The input current is then leakage, at most 74 nA at fast_hot.
 
 When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output down until the pass conducts, and VOUT ramps at the slew rate set by Cc. PG is held low until a replica of the pass device conducts about 10 uA, then follows its comparator. VOUT is within 2% with PG high 1.6 to 3.7 us after EN rises at 1 mA.
+
+## VIN lock-out and power-on
+
+The lock-out releases the internal enable ena only while EN is high and VIN is above its threshold, with no use of VREF. VIN trips at the drops of a PMOS and an NMOS diode plus the current of a 1.2 MOhm rppd string times its resistance. A comparator fixes that current where the drop across the bottom 115 kOhm equals the density step between two NMOS devices. The diodes fall with temperature and the density step rises with it, so the threshold moves mostly with process. The hysteresis shorts 224 kOhm of the string once VIN is good. A 25 ns pulse after each EN rise lifts the diode node so that the comparator settles from the safe side. EN falling drives ena low through one NAND gate and the output driver.
+
+While ena is low, the pass gate and the amplifier output are pulled to VIN, pb and nb are off, the pgood latch is held in reset and PG is low. These pull-ups are PMOS devices whose gates sit at 0 V, so they hold from VIN of about 0.8 V. VOUT stays at 0 V until ena rises.
+
+The lock-out figures come from the uvlo bench, which drives the real ena and enb gate load of the macro (`signoff sim signoff/homeward_rail.toml uvlo -j 2 --corner tt,slow_cold,slow_hot,fast_hot`, schematic). The thresholds are mean - 3 sigma and mean + 3 sigma of 20 mismatch samples.
+
+| Corner | Rising threshold (V) | Falling threshold (V) | Hysteresis (V) | EN-low current (nA) | EN fall to ena (ns) | EN rise to ena (us) |
+|---|---|---|---|---|---|---|
+| tt | 2.042 to 2.160 | 1.887 to 1.979 | 0.154 to 0.182 | 0.11 | 5.8 | 0.028 |
+| slow_cold | 2.084 to 2.206 | 1.965 to 2.051 | 0.117 to 0.156 | 0.11 | 6.4 | 0.044 |
+| slow_hot | 2.175 to 2.292 | 1.984 to 2.078 | 0.190 to 0.215 | 0.22 | 6.6 | 0.042 |
+| fast_hot | 2.024 to 2.144 | 1.830 to 1.928 | 0.192 to 0.218 | 0.68 | 5.4 | 0.023 |
+
+The same bench at fast_hot with 2.5 V and at slow_cold with 3.3 V, without mismatch, gives EN-rise delays of 0.031 and 0.028 us (`--at vdd=2.5` and `--at vdd=3.3`, schematic). With the passive corners swapped against the transistor corners, run on the block alone with plain ngspice while it was designed and without mismatch, the thresholds move by about 40 mV for each 10% of sheet resistance: the falling threshold reads 1.807 V at fast_hot with wcs passives and the rising threshold 2.333 V at slow_hot with bcs passives.
+
+The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 2 --corner tt,slow_cold,slow_hot,fast_hot`, schematic). PG rose once in every case and never went high with VOUT under 1.10 V.
+
+| Corner | Ramp | Highest VOUT (V) | VIN at threshold to regulation with PG high (us) |
+|---|---|---|---|
+| tt | 10 us | 1.226 | 2.92 |
+| tt | 200 us | 1.203 | 5.27 |
+| slow_cold | 10 us | 1.200 | 3.83 |
+| slow_cold | 200 us | 1.203 | 6.42 |
+| slow_hot | 10 us | 1.200 | 4.06 |
+| slow_hot | 200 us | 1.204 | 5.94 |
+| fast_hot | 10 us | 1.261 | 3.78 |
+| fast_hot | 200 us | 1.203 | 4.43 |
+
+At fast_hot with the 10 us ramp, VOUT stands 60 mV high while VIN is still climbing at 0.33 V/us after the lock-out has released, which misses the 1.236 V row (doc/failures/line_ramp_tracking.md). With EN tied to VIN the wake-up then ends 2.9 to 6.4 us after VIN passes the threshold. The wakeup bench, with VIN present and EN rising, reads 3.74 us at slow_cold, 0.04 us more than without the lock-out (`signoff sim signoff/homeward_rail.toml wakeup -j 2 --corner tt,slow_cold`, schematic).
 
 ## Electrical characteristics
 
@@ -129,6 +168,9 @@ The function and stb benches were run once at the crossings of the specification
 Each block's own bench was also run at these crossings with plain ngspice while it was designed, and every block kept working. Mismatch has been run on the dcreg and ea benches only.
 
 ## Known limits
+
+- With EN tied to VIN, a VIN ramp of 0.33 V/us that continues after the lock-out releases lifts VOUT to 1.261 V at fast_hot.
+- The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
 
 - PSR at 1 MHz is -3.1 to -3.6 dB against the stretch goal of -20 dB. 1 MHz lies above the loop's unity gain.
 - Undershoot is 87 to 97 mV, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
