@@ -76,6 +76,14 @@ proc terminal {label channel net} {
     drop [spot $label] $channel $net
 }
 
+# Devices left to right, 1.2 um apart
+proc row {type x base gate devices} {
+    foreach {name size} $devices {
+        device $name $type $x $base {*}$size {*}$gate
+        set x [expr {[lindex [extent $name] 2] + 1.2}]
+    }
+}
+
 # A 0.3 um PMOS has its gate strip close under its contacts, so its wires leave from their upper edge.
 proc narrow_terminal {label channel net} {
     lassign [spot $label] x y
@@ -117,8 +125,7 @@ set ring_bottom [expr {[lindex [spot xr4/R1] 1] - 1.06}]
 # Halves of xmn2 flank xmn1 on one centroid; LVS merges them back into ng=4. xms5 copies xmn2
 # from its side, and the kick devices close the row under the trickle's drain.
 set nbase 14.83
-set x 4.0
-foreach {name size} {
+row sg13_hv_nmos 4.0 $nbase $gate_top {
     xmn2a {w 2 l 4 nf 2}
     xmn1  {w 2 l 4}
     xmn2b {w 2 l 4 nf 2}
@@ -128,9 +135,6 @@ foreach {name size} {
     xms2  {w 2 l 2}
     xms4  {w 0.5 l 2}
     xms3  {w 2 l 1}
-} {
-    device $name sg13_hv_nmos $x $nbase {*}$size {*}$gate_top
-    set x [expr {[lindex [extent $name] 2] + 1.2}]
 }
 
 # PMOS ROW
@@ -144,16 +148,12 @@ device xmi1 sg13_hv_pmos [expr {$centre + 9.0}] $pbase w 1 l 0.5 {*}$gate_bottom
 device xmpu sg13_hv_pmos [expr {$centre + 12.0}] $pbase w 2 l 0.5 {*}$gate_bottom
 
 # Boost sources, those on boost left of those on plain
-set x [expr {[lindex [extent xmpu] 2] + 1.2}]
-foreach {name size} {
+row sg13_hv_pmos [expr {[lindex [extent xmpu] 2] + 1.2}] $pbase $gate_bottom {
     xms11 {w 0.5 l 0.5}
     xms10 {w 1.5 l 0.5}
     xms9  {w 0.3 l 4}
     xms8  {w 0.3 l 4}
     xms7  {w 0.3 l 4}
-} {
-    device $name sg13_hv_pmos $x $pbase {*}$size {*}$gate_bottom
-    set x [expr {[lindex [extent $name] 2] + 1.2}]
 }
 
 # PLAIN SINK
