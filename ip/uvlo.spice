@@ -32,14 +32,14 @@ xmirror_out detect mirror detect_source vin sg13_hv_pmos w=3u l=4u  ; 1:1
 xdegenerate_diode vin mirror_source vss rppd w=0.5u l=578u       ; 300 kOhm, 60 mV at the trip
 xdegenerate_out vin detect_source vss rppd w=0.5u l=578u         ; matched to xdegenerate_diode
 * On a fast VIN ramp with EN tied to VIN the mirror node must not ride up with VIN, or the reference
-* lags the sense side and the lock-out trips below its threshold. This Metal2 plate holds it back.
-cmirror mirror vss 12f
+* lags the sense side and the lock-out trips below its threshold. This capacitor holds it back.
+xmirror_cap mirror vss cap_cmim w=2.8u l=2.8u                   ; 12 fF, 50 fF cost 120 ns of EN-rise delay at slow_hot
 xcascode detect en sense_drain vss sg13_hv_nmos w=1u l=0.5u     ; keeps the detect swing off tap
 xsense sense_drain tap vss vss sg13_hv_nmos w=6u l=6u           ; density step of 8 against xdiode
 xdetect_pullup detect en vin vin sg13_hv_pmos w=0.5u l=0.5u     ; reads VIN low in power-down
 * Below about 1.4 V nothing in the comparator conducts, so detect follows whichever capacitance is
-* largest. This Metal2 to Metal3 finger capacitor makes that VIN, which reads VIN low.
-cfollow detect vin 10f
+* largest. This capacitor makes that VIN, which reads VIN low.
+xfollow_cap detect vin cap_cmim w=2.6u l=2.6u                   ; 10.6 fF, bottom plate on vin
 
 * START PULSE
 * For 25 ns after an EN rise xprecharge lifts base above its final level, so tap settles from below

@@ -14,7 +14,7 @@ With EN tied to VIN, ramps from 0 to 1.9 or 2.05 V in 0.1 to 3 us raised ena at 
 
 ## detect with nothing conducting
 
-Below about 1.4 V neither side of the comparator conducts, and on a 10 us ramp detect followed its capacitance to VSS, which reads VIN good. ena rose at VIN of about 1.0 V. A 10 fF finger capacitor from detect to VIN makes VIN the larger capacitance. In a DC sweep from 0 V the solver's gmin still sets a state with ena at half VIN below 1 V at slow_cold, so the uvlo bench reads its DC thresholds from 1.2 V and checks the range from 0 V in its transient.
+Below about 1.4 V neither side of the comparator conducts, and on a 10 us ramp detect followed its capacitance to VSS, which reads VIN good. ena rose at VIN of about 1.0 V. A 10 fF MIM capacitor from detect to VIN makes VIN the larger capacitance. In a DC sweep from 0 V the solver's gmin still sets a state with ena at half VIN below 1 V at slow_cold, so the uvlo bench reads its DC thresholds from 1.2 V and checks the range from 0 V in its transient.
 
 ## Series switch and leaking diode node
 
