@@ -111,10 +111,11 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - PG goes high with VOUT near 0 V while VIN ramps with EN tied to VIN; VOUT then overshoots to
        1.27 V.
      - serious
-     - The uvlo block of the plan, which makes ena from EN and VIN for every other block.
-     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
-       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
-       wired in yet (signoff/pending, uvlo and poweron).
+     - The uvlo block makes ena from EN and VIN, and every other block takes its enable from ena
+       (doc/failures/pgood_power_on.md). Its PMOS mirror is degenerated so that the macro's operating
+       point converges (doc/failures/uvlo_false_trips.md).
+     - Rows poweron_single_pg_edge, poweron_pg_honest, poweron_vout_peak and poweron_regulate, 10 and
+       200 us ramps at every corner. STATE_B2
    * - B3
      - ring_decay returned 0 when it found fewer than two swings, so a sustained oscillation passed.
      - serious
@@ -174,34 +175,28 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
    * - U1
      - A 2.20 to 2.40 V window cannot be held without a reference.
      - serious
-     - The rising threshold may lie anywhere from 1.90 to 2.45 V. The trip is two diode drops plus a
-       density step, so temperature cancels to first order.
-     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
-       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
-       wired in yet (signoff/pending, uvlo and poweron).
+     - The rising threshold may lie anywhere from 1.90 to 2.45 V. The trip is two diode drops plus the
+       string current times its resistance, set where a density step matches the drop across the
+       bottom resistor, so temperature cancels to first order.
+     - Rows uvlo_rise, uvlo_fall_floor and uvlo_hysteresis, 20 samples at every corner. STATE_U1
    * - U2
      - A lagging VREF defeats the lock-out and PG.
      - serious
-     - The lock-out uses no VREF, and the datasheet is to state that VREF must be valid before VIN
-       reaches 1.90 V where EN is tied to VIN.
-     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
-       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
-       wired in yet (signoff/pending, uvlo and poweron).
+     - The lock-out uses no VREF, and the datasheet states that VREF must be valid before VIN reaches
+       1.90 V where EN is tied to VIN.
+     - The poweron bench ramps VREF with VIN, valid from VIN = 1.5 V. STATE_U2
    * - U3
      - The lock-out's own figures had no bench and its falling side was never run.
      - serious
      - A uvlo bench with the real enable gate load, VIN up and down, EN pulses and a DC start-up
-       check, and a falling ramp in a poweron bench.
-     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
-       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
-       wired in yet (signoff/pending, uvlo and poweron).
+       check, and a falling ramp in the poweron bench.
+     - Rows uvlo_rise, uvlo_fall_floor, uvlo_hysteresis, uvlo_off_current, uvlo_fall_delay and
+       uvlo_rise_delay. STATE_U3
    * - U4
      - The 0.3 us allowance read for both EN edges.
      - minor
      - EN falling drives ena low through the output gate alone.
-     - Open. The uvlo block and its bench were built on the schematic, but with it in the macro the
-       operating point failed to converge at slow_cold and in some mismatch samples, so it is not
-       wired in yet (signoff/pending, uvlo and poweron).
+     - Rows uvlo_fall_delay (20 ns) and uvlo_rise_delay (0.3 us at the corner's supply). STATE_U4
    * - U5
      - slow_hot is not the corner of least bias current.
      - minor

@@ -87,6 +87,7 @@ def run_bench(config, bench, options, workers):
 def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else 2
     output = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc/crossings.md")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     config = write_config()
     rows = rows_by_name()
     names = [corner["name"] for corner in CROSSINGS]
@@ -132,7 +133,7 @@ def main():
         "The table is written by `make crossings` (homeward_rail/crossings.py) from `signoff sim` runs "
         "of build/crossings/crossings.toml, which is signoff/homeward_rail.toml with the corners below added. "
         "The drawn cells are simulated from their extraction and the rest from the schematic, as in "
-        "every other bench. A value marked missed fails its row there.",
+        f"every other bench. A value marked missed fails its row there. This table comes from commit {commit or 'unknown'}.",
         "",
         "| Corner | Process, supply, temperature, rppd and MIM |",
         "|---|---|",

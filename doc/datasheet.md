@@ -59,7 +59,7 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
 | uvlo | PMOS and NMOS diodes with a 1.2 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.1 uA |
 
-The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.4 uA at fast_hot. The iq bench reads 84.2 uA for the whole macro at tt with it (`signoff sim signoff/homeward_rail.toml iq --corner tt`, schematic).
+The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.4 uA at fast_hot. With it the iq bench reads 94.5 uA for the whole macro at tt (`signoff sim signoff/homeward_rail.toml iq --corner tt`, extracted core).
 
 The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. The outstage bench, run with plain ngspice while the block was designed, measured 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
 
@@ -85,27 +85,27 @@ The lock-out figures come from the uvlo bench, which drives the real ena and enb
 
 | Corner | Rising threshold (V) | Falling threshold (V) | Hysteresis (V) | EN-low current (nA) | EN fall to ena (ns) | EN rise to ena (us) |
 |---|---|---|---|---|---|---|
-| tt | 2.042 to 2.160 | 1.887 to 1.979 | 0.154 to 0.182 | 0.11 | 5.8 | 0.028 |
-| slow_cold | 2.084 to 2.206 | 1.965 to 2.051 | 0.117 to 0.156 | 0.11 | 6.4 | 0.044 |
-| slow_hot | 2.175 to 2.292 | 1.984 to 2.078 | 0.190 to 0.215 | 0.22 | 6.6 | 0.042 |
-| fast_hot | 2.024 to 2.144 | 1.830 to 1.928 | 0.192 to 0.218 | 0.68 | 5.4 | 0.023 |
+| tt | 2.042 to 2.167 | 1.887 to 1.984 | 0.154 to 0.184 | 0.11 | 5.8 | 0.028 |
+| slow_cold | 2.085 to 2.211 | 1.966 to 2.055 | 0.118 to 0.157 | 0.12 | 6.4 | 0.045 |
+| slow_hot | 2.177 to 2.295 | 1.985 to 2.080 | 0.191 to 0.216 | 0.22 | 6.6 | 0.042 |
+| fast_hot | 2.026 to 2.150 | 1.833 to 1.928 | 0.191 to 0.222 | 0.68 | 5.4 | 0.023 |
 
 The same bench at fast_hot with 2.5 V and at slow_cold with 3.3 V, without mismatch, gives EN-rise delays of 0.031 and 0.028 us (`--at vdd=2.5` and `--at vdd=3.3`, schematic). With the passive corners swapped against the transistor corners, run on the block alone with plain ngspice while it was designed and without mismatch, the thresholds move by about 40 mV for each 10% of sheet resistance: the falling threshold reads 1.807 V at fast_hot with wcs passives and the rising threshold 2.333 V at slow_hot with bcs passives.
 
-The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 2 --corner tt,slow_cold,slow_hot,fast_hot`, schematic). PG rose once in every case and never went high with VOUT under 1.10 V.
+The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 4 --corner tt,slow_cold,slow_hot,fast_hot`, extracted core). PG rose once in every case and never went high with VOUT under 1.10 V.
 
 | Corner | Ramp | Highest VOUT (V) | VIN at threshold to regulation with PG high (us) |
 |---|---|---|---|
-| tt | 10 us | 1.226 | 2.92 |
-| tt | 200 us | 1.203 | 5.27 |
-| slow_cold | 10 us | 1.200 | 3.83 |
-| slow_cold | 200 us | 1.203 | 6.42 |
-| slow_hot | 10 us | 1.200 | 4.06 |
-| slow_hot | 200 us | 1.204 | 5.94 |
-| fast_hot | 10 us | 1.261 | 3.78 |
-| fast_hot | 200 us | 1.203 | 4.43 |
+| tt | 10 us | 1.235 | 2.94 |
+| tt | 200 us | 1.203 | 5.12 |
+| slow_cold | 10 us | 1.200 | 3.76 |
+| slow_cold | 200 us | 1.203 | 6.23 |
+| slow_hot | 10 us | 1.200 | 3.92 |
+| slow_hot | 200 us | 1.203 | 5.83 |
+| fast_hot | 10 us | 1.249 | 3.70 |
+| fast_hot | 200 us | 1.203 | 4.23 |
 
-At fast_hot with the 10 us ramp, VOUT stands 60 mV high while VIN is still climbing at 0.33 V/us after the lock-out has released, which misses the 1.236 V row (doc/failures/line_ramp_tracking.md). With EN tied to VIN the wake-up then ends 2.9 to 6.4 us after VIN passes the threshold. The wakeup bench, with VIN present and EN rising, reads 3.74 us at slow_cold, 0.04 us more than without the lock-out (`signoff sim signoff/homeward_rail.toml wakeup -j 2 --corner tt,slow_cold`, schematic).
+At fast_hot with the 10 us ramp, VOUT stands about 50 mV high while VIN is still climbing at 0.33 V/us after the lock-out has released, which misses the 1.236 V row (doc/failures/line_ramp_tracking.md). The same ramp leaves 0.6 mV to spare at tt. With EN tied to VIN the wake-up ends 2.9 to 6.3 us after VIN passes the threshold. The wakeup bench, with VIN present and EN rising, reads 3.65 us at slow_cold with the lock-out's EN-rise delay included (`signoff sim signoff/homeward_rail.toml wakeup --corner slow_cold`, extracted core).
 
 ## Layout
 
@@ -191,7 +191,7 @@ These runs predate the drawn core. `make crossings` now runs each block's shorte
 
 ## Known limits
 
-- With EN tied to VIN, a VIN ramp of 0.33 V/us that continues after the lock-out releases lifts VOUT to 1.261 V at fast_hot.
+- With EN tied to VIN, a VIN ramp of 0.33 V/us that continues after the lock-out releases lifts VOUT to 1.249 V at fast_hot (extracted core).
 - The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
 - The load-release overshoot meets its 150 mV row at slow_hot with about 1 mV to spare, and the 100 pF domain margin at fast_hot is near 47 deg (doc/failures/load_release_overshoot.md).
 
