@@ -55,6 +55,12 @@ let pg_dishonest = mean(dishonest[1,points-1] gt dishonest[0,points-2]) * (point
 meas tran vout_peak max v(vout)
 let vout_peak_v = vout_peak
 
+* LOWEST VOUT ON THE FALL
+* While VIN falls through the specified range VOUT must stay within 3%. The bench's 0.5 Ohm source
+* drops VIN a little below 2.5 V at the low supply corners, so the range ends 10 mV lower.
+let falling_in_range = (time ge tfall) * (v(vin) ge 2.49)
+let vout_fall_low_v = vecmin(v(vout) * falling_in_range + 10 * (1 - falling_in_range))
+
 * RISING THRESHOLD
 meas tran t_probe when v(probe_ena)=1 rise=1
 meas tran vth_rise find v(probe) at=t_probe
@@ -81,6 +87,7 @@ let t_last_us = t_last * 1e6
 echo "pg_rises = $&pg_rises"
 echo "pg_dishonest = $&pg_dishonest"
 echo "vout_peak_v = $&vout_peak_v"
+echo "vout_fall_low_v = $&vout_fall_low_v"
 echo "t_cross_us = $&t_cross_us"
 echo "t_last_us = $&t_last_us"
 if $ibias_off lt 0.1

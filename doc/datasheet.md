@@ -191,7 +191,7 @@ These runs predate the drawn core. `make crossings` now runs each block's shorte
 
 ## Known limits
 
-- With EN tied to VIN, a VIN ramp of 0.33 V/us that continues after the lock-out releases lifts VOUT to 1.249 V at fast_hot (extracted core).
+- With EN tied to VIN, a VIN ramp of 0.33 V/us that continues after the lock-out releases lifts VOUT to 1.249 V at fast_hot, and the same ramp falling from 3.3 to 2.5 V lowers it to 1.150 V (extracted core).
 - The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
 - The load-release overshoot meets its 150 mV row at slow_hot with about 1 mV to spare, and the 100 pF domain margin at fast_hot is near 47 deg (doc/failures/load_release_overshoot.md).
 
