@@ -28,6 +28,11 @@ vinjection injection 0 dc 0 ac 1
 xbias_replica vin 0 en enb_replica pb_replica nb_replica bias
 xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
+* Some runs at crossed corners left the first operating-point matrix singular, with NaN on every
+* node. A 1 TOhm shunt on each node, far below any conductance of the working circuit, gives every
+* node a DC path.
+.option rshunt=1e12
+
 .control
 op
 let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
