@@ -1,4 +1,5 @@
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -74,14 +75,34 @@ def holds(row, value):
 def run_bench(config, bench, options, workers):
     corners = ",".join(corner["name"] for corner in CROSSINGS)
     command = ["signoff", "sim", str(config), bench, "--corner", corners, "-j", str(workers), *options]
+    values = Path(f"build/signoff/crossings.sim.{bench}/spec/values.csv")
+    values.unlink(missing_ok=True)
     result = subprocess.run(command, capture_output=True, text=True)
     log = FOLDER / f"{bench}.log"
     log.write_text(result.stdout + result.stderr)
-    values = Path(f"build/signoff/crossings.sim.{bench}/spec/values.csv")
-    if result.returncode != 0 or not values.exists():
-        return None, " ".join(command)
+    unmeasured = [line for line in result.stdout.splitlines() if line.startswith("row ") and "not measured" in line]
+    if not values.exists():
+        return None, unmeasured
     with values.open() as handle:
-        return list(csv.DictReader(handle)), " ".join(command)
+        return list(csv.DictReader(handle)), unmeasured
+
+
+def split_where(where):
+    corner, _, rest = where.partition(" ")
+    corner = corner.rstrip(",")
+    kind = ""
+    if re.search(r"\bsample \d+", rest):
+        rest = re.sub(r"\s*\bsample \d+", "", rest)
+        kind = "worst sample"
+    found = re.search(r"3sigma of (\d+) samples", rest)
+    if found:
+        rest = rest.replace(found.group(0), "")
+        kind = f"mean and 3 sigma of {found.group(1)} samples"
+    return corner, rest.strip(" ,"), kind
+
+
+def margin(row, value):
+    return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
 
 
 def main():
@@ -93,9 +114,12 @@ def main():
     names = [corner["name"] for corner in CROSSINGS]
 
     lines = []
+    unmeasured_all = []
     misses = 0
     for bench, options in BENCHES:
-        found, command = run_bench(config, bench, options, workers)
+        found, unmeasured = run_bench(config, bench, options, workers)
+        unmeasured_all += unmeasured
+        misses += len(unmeasured)
         if found is None:
             lines.append(f"| {bench} | run failed, see build/crossings/{bench}.log | | " + " | ".join("" for _ in names) + " |")
             misses += 1
@@ -104,15 +128,19 @@ def main():
         for entry in found:
             if entry["row"] not in rows or rows[entry["row"]].get("stretch"):
                 continue
-            corner, _, condition = entry["where"].partition(" ")
+            corner, condition, kind = split_where(entry["where"])
             if corner not in names:
                 continue
-            key = (entry["row"], condition)
-            table.setdefault(key, {})[corner] = float(entry["value"])
+            row = rows[entry["row"]]
+            value = float(entry["value"])
+            key = (entry["row"], condition, kind)
+            earlier = table.setdefault(key, {}).get(corner)
+            if earlier is None or margin(row, value) < margin(row, earlier):
+                table[key][corner] = value
         if not table:
             lines.append(f"| {bench} | no row printed a value | | " + " | ".join("" for _ in names) + " |")
             misses += 1
-        for (name, condition), values in sorted(table.items()):
+        for (name, condition, kind), values in sorted(table.items()):
             row = rows[name]
             cells = []
             for corner in names:
@@ -123,7 +151,9 @@ def main():
                 mark = "" if holds(row, values[corner]) else " (missed)"
                 misses += 0 if mark == "" else 1
                 cells.append(f"{values[corner]:.4g}{mark}")
-            label = f"{name} {condition}".strip()
+            label = " ".join(part for part in [name, condition] if part)
+            if kind:
+                label += f", {kind}"
             lines.append(f"| {bench} | {label} | {limit_text(row)} {row.get('unit', '')} | " + " | ".join(cells) + " |")
 
     header = [
@@ -133,7 +163,7 @@ def main():
         "The table is written by `make crossings` (homeward_rail/crossings.py) from `signoff sim` runs "
         "of build/crossings/crossings.toml, which is signoff/homeward_rail.toml with the corners below added. "
         "The drawn cells are simulated from their extraction and the rest from the schematic, as in "
-        f"every other bench. A value marked missed fails its row there. This table comes from commit {commit or 'unknown'}.",
+        f"every other bench. A mismatch row shows its worst sample, or the worse end of mean and 3 sigma. A value marked missed fails its row there. This table comes from commit {commit or 'unknown'}.",
         "",
         "| Corner | Process, supply, temperature, rppd and MIM |",
         "|---|---|",
@@ -144,7 +174,9 @@ def main():
         "| Bench | Row | Limit | " + " | ".join(names) + " |",
         "|---|---|---|" + "---|" * len(names),
     ]
-    footer = ["", f"Values outside their row or missing: {misses}.", ""]
+    footer = ["", "Rows with runs that gave no value, as signoff printed them:", ""]
+    footer += [f"- {line}" for line in unmeasured_all] or ["- none"]
+    footer += ["", f"Values outside their row or missing, and rows with unmeasured runs: {misses}.", ""]
     output.write_text("\n".join(header + lines + footer))
     print(f"{output}: {misses} values outside their row or missing")
 

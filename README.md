@@ -1,8 +1,8 @@
 # Homeward-Rail
 
-Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2. It regulates a 2.5 to 3.3 V battery-side rail to 1.2 V at 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and from power-down it reaches regulation with PG high in under 4 us on the schematic, so firmware can duty-cycle an always-on sensor domain.
+Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2. It regulates a 2.5 to 3.3 V battery-side rail to 1.2 V at 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and from power-down it reaches regulation with PG high in under 4 us with the core drawn and extracted, so firmware can duty-cycle an always-on sensor domain.
 
-The circuit is the three-stage capless regulator: a PMOS-input folded-cascode error amplifier, a PMOS source follower on the pass gate, and a multi-finger PMOS pass device, with Miller compensation from the amplifier output to VOUT through a nulling resistor and an always-on bleed. Every device is sg13_hv. The datasheet is doc/datasheet.md.
+The circuit is the three-stage capless regulator: a PMOS-input folded-cascode error amplifier, a PMOS source follower on the pass gate, and a multi-finger PMOS pass device, with Miller compensation from the amplifier output to VOUT through a nulling resistor and an always-on bleed. A VIN lock-out, free of VREF, holds every block off until VIN passes about 2.1 V. Every device is sg13_hv. The datasheet is doc/datasheet.md.
 
 ```
  VIN ──┬───────────┬──────────────┬───────────────┐
@@ -12,6 +12,7 @@ The circuit is the three-stage capless regulator: a PMOS-input folded-cascode er
        └───────────┘              │   └── Cc ── Rz ─────────────────┴── VOUT ──┬── Cout 150 pF
   VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 40 uA
   PG ◄── pgood ◄── pgr, pgf ◄── divider                                           └── load
+  EN, VIN ── uvlo ── ena, the enable of every other block
 ```
 
 ## Results
@@ -64,4 +65,4 @@ While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one cor
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the Verilog-A model and its row, the drawn and extracted core, the faults that come with those two, and the PSR stretch row at 1 MHz.
+signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the Verilog-A model, its row and its fault, the PSR stretch row at 1 MHz, and the power-on rows that miss at fast_hot with a 10 us VIN ramp.
