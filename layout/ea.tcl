@@ -280,6 +280,83 @@ rect metal1 [lindex [spot xoff/G] 0] [expr {$off_bar - 0.08}] $right [expr {$off
 set well_top $row_g_top
 rect nwell 0 $row_e $well_right $well_top
 
+# ROWS H AND I, LINE FEED-FORWARD
+# Above the vin well, behind a third tie row: the clamp, the twin and feed-forward cascodes, then
+# the two half-unit sinks in one device, ff on its left finger and twin on its right.
+set tie3 [expr {$well_top + 0.62}]
+set row_h [expr {$tie3 + 0.6 + $tie_gap}]
+device xtwin sg13_hv_nmos 15.28 $row_h w 4 l 1 {*}$terminals {*}$bar_top
+device xff sg13_hv_nmos 17.56 $row_h w 4 l 1 {*}$terminals {*}$bar_top
+device xff_clamp sg13_hv_nmos 0.3 $row_h w 0.3 l 11 {*}$terminals {*}$bar_top
+set row_h_top [lindex [extent xff] 3]
+set row_i [expr {$row_h_top + 0.6}]
+device xff_sinks sg13_hv_nmos 0 $row_i w 3 l 12 nf 2 {*}$terminals {*}$bar_top
+set row_i_top [lindex [extent xff_sinks] 3]
+
+array set riser [list ff [single xff D] twin [single xtwin S]]
+
+tie $left $tie3 $right [expr {$tie3 + 0.6}]
+set tie3_middle [expr {$tie3 + 0.3}]
+
+# The third tie row reaches vss on Metal4 from the second, outside the capacitor.
+proc via3 {x y} { via via3 metal3 metal4 $x $y }
+set vss_x 25.0
+foreach y [list $tie2_middle $tie3_middle] {
+    via1 $vss_x $y
+    via2 $vss_x $y
+    via3 $vss_x $y
+}
+vwire metal4 $vss_x $tie2_middle $tie3_middle
+
+# ROW H WIRING
+set lift_y [expr {$row_h + 2.45}]
+lift mirror $lift_y
+lift twin $lift_y
+lift out $lift_y
+lassign [spot xff/G] - cascode_bar
+rect metal1 [expr {$riser(vcn) - 0.2}] [expr {$cascode_bar - 0.08}] [expr {[lindex [extent xff] 2] - 0.15}] [expr {$cascode_bar + 0.08}]
+bar_lift vcn $cascode_bar up
+
+# The clamp is a diode: its ff strip climbs into its own gate bar and on to the ff strip of row I.
+lassign [spot xff_clamp/G] - clamp_bar
+set clamp_drain [single xff_clamp D]
+vwire metal1 [single xff_clamp S] $tie3_middle [expr {$row_h + 0.25}]
+track ff [expr {$row_h + 0.43}] [list $riser(ff)]
+
+# ROW I WIRING
+vwire metal1 [strip xff_sinks 1] $tie3_middle [expr {$row_i + 1.0}]
+track ff [expr {$row_i + 1.0}] [list [strip xff_sinks 0]]
+rect metal1 [expr {[strip xff_sinks 0] - 0.13}] [expr {$row_h + 0.25}] [expr {$clamp_drain + 0.13}] [expr {$row_i + 1.0}]
+track twin [expr {$row_i + 2.2}] [list [strip xff_sinks 2]]
+lassign [spot xff_sinks/G] - sinks_bar
+bar_lift nb $sinks_bar up
+
+# FEED-FORWARD CAPACITOR
+# Cff lies over the whole cell with its bottom plate on vin, which shields the cell below from ff.
+# The top plate drops to the ff riser through a stack above row I, and vin climbs to a Metal5 tab
+# at the left edge, clear of the capacitor by more than MIM.i asks.
+set cff_x 1.5
+device xff_cap cap_cmim $cff_x 0 w 22 l 72 wmax 75 lmax 75
+lassign [extent xff_cap] cff_left cff_bottom cff_right cff_top
+
+set stack_y [expr {$row_i_top + 1.65}]
+set stack_x $riser(ff)
+foreach layer {metal3 metal4 metal5 metal6} {
+    rect $layer [expr {$stack_x - 1.2}] [expr {$stack_y - 1.2}] [expr {$stack_x + 1.2}] [expr {$stack_y + 1.2}]
+}
+foreach cut {via3 via4 via5} {
+    rect $cut [expr {$stack_x - 0.7}] [expr {$stack_y - 0.7}] [expr {$stack_x + 0.7}] [expr {$stack_y + 0.7}]
+}
+rect metal6 [expr {$stack_x - 1.2}] [expr {$cff_top - 2.0}] [expr {$stack_x + 1.2}] $stack_y
+reach ff $stack_y
+
+set tab_x 0.2
+via1 $tab_x $vin_middle
+via2 $tab_x $vin_middle
+via3 $tab_x $vin_middle
+via via4 metal4 metal5 $tab_x $vin_middle
+rect metal5 [expr {$tab_x - 0.2}] [expr {$vin_middle - 0.6}] [expr {$cff_left + 0.3}] [expr {$vin_middle + 0.6}]
+
 # RISER WIRES
 set out_top [expr {$well_top - 0.15}]
 reach out $out_top
