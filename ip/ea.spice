@@ -37,9 +37,11 @@ xff_sink ff nb vss vss sg13_hv_nmos w=3u l=12u               ; half an nb unit, 
 xtwin mirror vcn twin vss sg13_hv_nmos w=4u l=1u             ; matched to xff
 xtwin_sink twin nb vss vss sg13_hv_nmos w=3u l=12u           ; matched to xff_sink, 36 um2 for offset
 
-* FEED-FORWARD CLAMP
+* FEED-FORWARD RESET
 * ff has no DC path while nb is off, and a VIN ramp in power-down would pull it near VIN, leaving
-* xff off for microseconds after EN. The diode holds it within a threshold of VSS.
-xff_clamp ff ff vss vss sg13_hv_nmos w=0.3u l=11u             ; narrow and long, so it leaks a few nA at the working ff of 0.5 V
+* xff off for microseconds after EN. idle holds it at VSS until the bias runs.
+xidle_up idle en vin vin sg13_hv_pmos w=1u l=0.5u             ; on in power-down, no static current
+xidle_down idle nb vss vss sg13_hv_nmos w=0.5u l=0.5u          ; pulls idle low once nb runs
+xff_reset ff idle vss vss sg13_hv_nmos w=1u l=0.5u             ; sinks Cff dVIN/dt at VIN of 1 V
 
 .ends

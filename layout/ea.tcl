@@ -281,19 +281,23 @@ set well_top $row_g_top
 rect nwell 0 $row_e $well_right $well_top
 
 # ROWS H AND I, LINE FEED-FORWARD
-# Above the vin well, behind a third tie row: the clamp, the twin and feed-forward cascodes, then
-# the two half-unit sinks in one device, ff on its left finger and twin on its right.
+# Above the vin well, behind a third tie row: the twin and feed-forward cascodes with the ff reset
+# and the NMOS half of its inverter, then the two half-unit sinks in one device, ff on its left
+# finger and twin on its right. The PMOS half sits in the vin well above xoff, beside the en bar.
 set tie3 [expr {$well_top + 0.62}]
 set row_h [expr {$tie3 + 0.6 + $tie_gap}]
 device xtwin sg13_hv_nmos 15.28 $row_h w 4 l 1 {*}$terminals {*}$bar_top
 device xff sg13_hv_nmos 17.56 $row_h w 4 l 1 {*}$terminals {*}$bar_top
-device xff_clamp sg13_hv_nmos 0.3 $row_h w 0.3 l 11 {*}$terminals {*}$bar_top
+device xff_reset sg13_hv_nmos 19.84 $row_h w 1 l 0.5 {*}$terminals {*}$bar_top
+device xidle_down sg13_hv_nmos 22.9 $row_h w 0.5 l 0.5 {*}$terminals {*}$bar_top
 set row_h_top [lindex [extent xff] 3]
 set row_i [expr {$row_h_top + 0.6}]
 device xff_sinks sg13_hv_nmos 0 $row_i w 3 l 12 nf 2 {*}$terminals {*}$bar_top
 set row_i_top [lindex [extent xff_sinks] 3]
 
-array set riser [list ff [single xff D] twin [single xtwin S]]
+device xidle_up sg13_hv_pmos 21.0 66.0 w 1 l 0.5 {*}$terminals {*}$bar_bottom
+
+array set riser [list ff [single xff D] twin [single xtwin S] idle [single xidle_up D]]
 
 tie $left $tie3 $right [expr {$tie3 + 0.6}]
 set tie3_middle [expr {$tie3 + 0.3}]
@@ -317,16 +321,39 @@ lassign [spot xff/G] - cascode_bar
 rect metal1 [expr {$riser(vcn) - 0.2}] [expr {$cascode_bar - 0.08}] [expr {[lindex [extent xff] 2] - 0.15}] [expr {$cascode_bar + 0.08}]
 bar_lift vcn $cascode_bar up
 
-# The clamp is a diode: its ff strip climbs into its own gate bar and on to the ff strip of row I.
-lassign [spot xff_clamp/G] - clamp_bar
-set clamp_drain [single xff_clamp D]
-vwire metal1 [single xff_clamp S] $tie3_middle [expr {$row_h + 0.25}]
-track ff [expr {$row_h + 0.43}] [list $riser(ff)]
+track ff [expr {$row_h + 0.43}] [list $riser(ff) [single xff_reset D]]
+vwire metal1 [single xff_reset S] $tie3_middle [expr {$row_h + 0.5}]
+
+# idle comes up from the inverter's PMOS on its own riser, meets the NMOS half on Metal2 below the
+# nb pad and the reset gate on Metal3 above it.
+lassign [spot xff_reset/G] reset_gate reset_bar
+set y [expr {$reset_bar - 0.08 + 0.2}]
+via1 $reset_gate $y
+via2 $reset_gate $y
+hwire metal3 $reset_gate $riser(idle) $y
+reach idle $y
+
+# The inverter's NMOS has vss on its left strip and idle on its right one.
+vwire metal1 [single xidle_down D] $tie3_middle [expr {$row_h + 0.25}]
+track idle [expr {$row_h + 0.38}] [list [single xidle_down S]]
+lassign [spot xidle_down/G] - idle_bar
+rect metal1 [expr {$riser(nb) - 0.2}] [expr {$idle_bar - 0.08}] [single xidle_down D] [expr {$idle_bar + 0.08}]
+bar_lift nb $idle_bar up
+
+# INVERTER PMOS
+# Its bar drops onto the en bar, vin reaches its source on Metal2 from the vin tap, and its drain
+# is the foot of the idle riser.
+lassign [spot xidle_up/G] up_gate up_bar
+rect metal1 [expr {$up_gate - 0.15}] [expr {$off_bar - 0.08}] [expr {$up_gate + 0.15}] [expr {$up_bar + 0.08}]
+lassign [spot xidle_up/S] up_source up_strip
+via1 $up_source $up_strip
+via1 $up_source $vin_middle
+vwire metal2 $up_source $vin_middle $up_strip
+lift idle $up_strip
 
 # ROW I WIRING
 vwire metal1 [strip xff_sinks 1] $tie3_middle [expr {$row_i + 1.0}]
 track ff [expr {$row_i + 1.0}] [list [strip xff_sinks 0]]
-rect metal1 [expr {[strip xff_sinks 0] - 0.13}] [expr {$row_h + 0.25}] [expr {$clamp_drain + 0.13}] [expr {$row_i + 1.0}]
 track twin [expr {$row_i + 2.2}] [list [strip xff_sinks 2]]
 lassign [spot xff_sinks/G] - sinks_bar
 bar_lift nb $sinks_bar up
