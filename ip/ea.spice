@@ -32,7 +32,7 @@ xoff out en vin vin sg13_hv_pmos w=2u l=0.4u                 ; small, since out 
 * While VIN ramps, xff_cap takes Cff dVIN/dt off the source of xff, so out sinks that much less and
 * rises with VIN without an input error. xtwin gives mirror the same DC sink, so the loads stay balanced.
 xff_cap ff vin cap_cmim w=22u l=72u                          ; 2.4 pF over the cell, 0.74 of Cc, top plate on ff
-xff out vcn ff vss sg13_hv_nmos w=4u l=1u                    ; as xcasn2, so ff sits with the fold nodes
+xff out vcn ff vss sg13_hv_nmos w=4u l=1u                    ; as xcasn2, so out sees the same cascode
 xff_sink ff nb vss vss sg13_hv_nmos w=3u l=12u               ; half an nb unit, above Cff dVIN/dt at 0.33 V/us; more current costs headroom
 xtwin mirror vcn twin vss sg13_hv_nmos w=4u l=1u             ; matched to xff
 xtwin_sink twin nb vss vss sg13_hv_nmos w=3u l=12u           ; matched to xff_sink, 36 um2 for offset

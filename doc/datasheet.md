@@ -49,7 +49,7 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 | Block | Main devices | Current at tt |
 |---|---|---|
 | bias | beta multiplier, unit PMOS 4/4 um and NMOS 2/4 um, rppd 4 x 57.5 um, DC start-up kick and a boost released at the working point | 4.8 uA |
-| ea | tail 8 uA, input pair 2 x 24/3 um, fold sinks 18/12 um, wide-swing PMOS cascode load | 16.9 uA |
+| ea | tail 8 uA, input pair 2 x 24/3 um, fold sinks 18/12 um, wide-swing PMOS cascode load, line feed-forward with Cff 2.4 pF (cap_cmim 22 by 72 um) into a common-gate NMOS with a matched twin, half an nb unit each | 18.9 uA |
 | buffer | PMOS follower 40/0.4 um on its own n-well, ten pb units | 19.8 uA |
 | miller | Rz 15.7 kOhm (rppd 1/61 um), Cc 3.2 pF (cap_cmim 46.2 um square) | none |
 | divider | 26 rppd units of 9.2 kOhm, fb at 13/26, pgr at 14/26, pgf at 16/26, a dummy at each end | 5.0 uA |
@@ -59,7 +59,7 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
 | uvlo | PMOS and NMOS diodes with a 1.2 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.1 uA |
 
-The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.4 uA at fast_hot. The iq bench reads 84.2 uA for the whole macro at tt with it (`signoff sim signoff/homeward_rail.toml iq --corner tt`, schematic).
+The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.4 uA at fast_hot. The iq bench reads 96.5 uA for the whole macro at tt with it (`signoff sim signoff/homeward_rail.toml iq --corner tt --schematic`).
 
 The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. The outstage bench, run with plain ngspice while the block was designed, measured 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
 
@@ -92,20 +92,20 @@ The lock-out figures come from the uvlo bench, which drives the real ena and enb
 
 The same bench at fast_hot with 2.5 V and at slow_cold with 3.3 V, without mismatch, gives EN-rise delays of 0.031 and 0.028 us (`--at vdd=2.5` and `--at vdd=3.3`, schematic). With the passive corners swapped against the transistor corners, run on the block alone with plain ngspice while it was designed and without mismatch, the thresholds move by about 40 mV for each 10% of sheet resistance: the falling threshold reads 1.807 V at fast_hot with wcs passives and the rising threshold 2.333 V at slow_hot with bcs passives.
 
-The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 2 --corner tt,slow_cold,slow_hot,fast_hot`, schematic). PG rose once in every case and never went high with VOUT under 1.10 V.
+The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 2 --corner tt,slow_cold,slow_hot,fast_hot --schematic`). PG rose once in every case and never went high with VOUT under 1.10 V.
 
 | Corner | Ramp | Highest VOUT (V) | VIN at threshold to regulation with PG high (us) |
 |---|---|---|---|
-| tt | 10 us | 1.226 | 2.92 |
-| tt | 200 us | 1.203 | 5.27 |
-| slow_cold | 10 us | 1.200 | 3.83 |
-| slow_cold | 200 us | 1.203 | 6.42 |
-| slow_hot | 10 us | 1.200 | 4.06 |
-| slow_hot | 200 us | 1.204 | 5.94 |
-| fast_hot | 10 us | 1.261 | 3.78 |
-| fast_hot | 200 us | 1.203 | 4.43 |
+| tt | 10 us | 1.207 | 2.86 |
+| tt | 200 us | 1.201 | 4.80 |
+| slow_cold | 10 us | 1.200 | 3.36 |
+| slow_cold | 200 us | 1.201 | 5.82 |
+| slow_hot | 10 us | 1.200 | 3.53 |
+| slow_hot | 200 us | 1.201 | 5.39 |
+| fast_hot | 10 us | 1.214 | 2.32 |
+| fast_hot | 200 us | 1.201 | 4.01 |
 
-At fast_hot with the 10 us ramp, VOUT stands 60 mV high while VIN is still climbing at 0.33 V/us after the lock-out has released, which misses the 1.236 V row (doc/failures/line_ramp_tracking.md). With EN tied to VIN the wake-up then ends 2.9 to 6.4 us after VIN passes the threshold. The wakeup bench, with VIN present and EN rising, reads 3.74 us at slow_cold, 0.04 us more than without the lock-out (`signoff sim signoff/homeward_rail.toml wakeup -j 2 --corner tt,slow_cold`, schematic).
+At fast_hot the 10 us ramp is still climbing at 0.33 V/us after the lock-out has released. The regulated loop must then lift the amplifier output and the pass gate with VIN, and Cc takes Cc dVIN/dt from the amplifier. A feed-forward capacitor in the amplifier delivers most of that current, so VOUT stands 14 mV high instead of 49 mV (doc/failures/line_ramp_tracking.md). On the extracted core the same case reads 1.2134 V (`signoff sim signoff/homeward_rail.toml poweron --corner fast_hot`). With EN tied to VIN the wake-up ends 2.3 to 5.8 us after VIN passes the threshold. The wakeup bench, with VIN present and EN rising, reads 3.42 us at slow_cold on the schematic and 3.46 us on the extracted core (`signoff sim signoff/homeward_rail.toml wakeup --corner slow_cold`).
 
 ## Layout
 
@@ -114,7 +114,7 @@ We drew the five core cells in Magic from the kit's device generators, one Tcl s
 | Cell | Drawing | Area (um2) | Wiring (fF) | Row on the cell alone |
 |---|---|---|---|---|
 | bias | beta multiplier with the resistor bank in one guard ring, start-up kick beside the trickle drain | 2424.5 | 138.7 | pb mirror current 1.2 to 3.5 uA |
-| ea | input pair ABBA with a dummy finger at each end, cross-coupled fold sinks, loads ABBAABBA | 1839.4 | 187.3 | gain at mid swing at least 75 dB |
+| ea | input pair ABBA with a dummy finger at each end, cross-coupled fold sinks, loads ABBAABBA, feed-forward rows above the VIN well under Cff, which covers the cell | 2177.7 | 264.0 | gain at mid swing at least 75 dB |
 | buffer | follower in its own n-well beside the ten-unit source | 508.7 | 42.3 | level shift 0.50 to 0.80 V |
 | miller | Rz beside a single 46.2 um cap_cmim square | 3779.5 | 47.6 | Cc 2.7 to 3.7 pF, Rz 10 to 200 kOhm |
 | divider | 26 units interleaved in pairs with a dummy at each end | 2530.5 | 188.2 | fb ratio 0.4985 to 0.5015 |
@@ -191,9 +191,8 @@ These runs predate the drawn core. `make crossings` now runs each block's shorte
 
 ## Known limits
 
-- With EN tied to VIN, a VIN ramp of 0.33 V/us that continues after the lock-out releases lifts VOUT to 1.261 V at fast_hot.
 - The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
-- The load-release overshoot meets its 150 mV row at slow_hot with about 1 mV to spare, and the 100 pF domain margin at fast_hot is near 47 deg (doc/failures/load_release_overshoot.md).
+- The load-release overshoot meets its 150 mV row at slow_hot with 0.3 mV to spare on the extracted core (149.66 mV, `signoff sim signoff/homeward_rail.toml loadstep --corner slow_hot`), and the 100 pF domain margin at fast_hot there is 47.2 deg (doc/failures/load_release_overshoot.md).
 
 - PSR at 1 MHz is -3.1 to -3.6 dB against the stretch goal of -20 dB. 1 MHz lies above the loop's unity gain.
 - Undershoot is 87 to 97 mV, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
