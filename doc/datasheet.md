@@ -194,6 +194,6 @@ These runs predate the drawn core. `make crossings` now runs each block's shorte
 - The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
 - The load-release overshoot meets its 150 mV row at slow_hot with 0.3 mV to spare on the extracted core (149.66 mV, `signoff sim signoff/homeward_rail.toml loadstep --corner slow_hot`), and the 100 pF domain margin at fast_hot there is 47.2 deg (doc/failures/load_release_overshoot.md).
 
-- PSR at 1 MHz is -3.1 to -3.6 dB against the stretch goal of -20 dB. 1 MHz lies above the loop's unity gain.
+- PSR at 1 MHz is -9.9 to -12.7 dB against the stretch goal of -20 dB on the schematic, and -9.8 to -12.5 dB on the extracted core (`signoff sim signoff/homeward_rail.toml psr --corner tt,slow_cold,slow_hot,fast_hot`). 1 MHz lies above the loop's unity gain. The amplifier's line feed-forward raised it from about -3.3 dB.
 - Undershoot is 87 to 97 mV, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
 - The operating point of the benches that start in power-down converges at slow_cold only through ngspice's transient fallback. Their figures are read after EN rises, from the transient.
