@@ -92,20 +92,20 @@ The lock-out figures come from the uvlo bench, which drives the real ena and enb
 
 The same bench at fast_hot with 2.5 V and at slow_cold with 3.3 V, without mismatch, gives EN-rise delays of 0.031 and 0.028 us (`--at vdd=2.5` and `--at vdd=3.3`, schematic). With the passive corners swapped against the transistor corners, run on the block alone with plain ngspice while it was designed and without mismatch, the thresholds move by about 40 mV for each 10% of sheet resistance: the falling threshold reads 1.807 V at fast_hot with wcs passives and the rising threshold 2.333 V at slow_hot with bcs passives.
 
-The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 2 --corner tt,slow_cold,slow_hot,fast_hot --schematic`). PG rose once in every case and never went high with VOUT under 1.10 V.
+The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 6 --corner tt,slow_cold,slow_hot,fast_hot`, extracted core). PG rose once in every case and never went high with VOUT under 1.10 V.
 
-| Corner | Ramp | Highest VOUT (V) | VIN at threshold to regulation with PG high (us) |
-|---|---|---|---|
-| tt | 10 us | 1.207 | 2.86 |
-| tt | 200 us | 1.201 | 4.80 |
-| slow_cold | 10 us | 1.200 | 3.36 |
-| slow_cold | 200 us | 1.201 | 5.82 |
-| slow_hot | 10 us | 1.200 | 3.53 |
-| slow_hot | 200 us | 1.201 | 5.39 |
-| fast_hot | 10 us | 1.214 | 2.32 |
-| fast_hot | 200 us | 1.201 | 4.01 |
+| Corner | Ramp | Highest VOUT (V) | Lowest VOUT while VIN falls to 2.5 V (V) | VIN at threshold to regulation with PG high (us) |
+|---|---|---|---|---|
+| tt | 10 us | 1.200 | 1.185 | 2.93 |
+| tt | 200 us | 1.201 | 1.199 | 4.96 |
+| slow_cold | 10 us | 1.200 | 1.196 | 3.62 |
+| slow_cold | 200 us | 1.201 | 1.199 | 6.07 |
+| slow_hot | 10 us | 1.200 | 1.196 | 3.62 |
+| slow_hot | 200 us | 1.201 | 1.199 | 5.58 |
+| fast_hot | 10 us | 1.213 | 1.186 | 2.38 |
+| fast_hot | 200 us | 1.201 | 1.199 | 4.11 |
 
-At fast_hot the 10 us ramp is still climbing at 0.33 V/us after the lock-out has released. The regulated loop must then lift the amplifier output and the pass gate with VIN, and Cc takes Cc dVIN/dt from the amplifier. A feed-forward capacitor in the amplifier delivers most of that current, so VOUT stands 14 mV high instead of 49 mV (doc/failures/line_ramp_tracking.md). On the extracted core the same case reads 1.2134 V (`signoff sim signoff/homeward_rail.toml poweron --corner fast_hot`). With EN tied to VIN the wake-up ends 2.3 to 5.8 us after VIN passes the threshold. The wakeup bench, with VIN present and EN rising, reads 3.42 us at slow_cold on the schematic and 3.46 us on the extracted core (`signoff sim signoff/homeward_rail.toml wakeup --corner slow_cold`).
+At fast_hot the 10 us ramp is still climbing at 0.33 V/us after the lock-out has released. The regulated loop must then lift the amplifier output and the pass gate with VIN, and Cc takes Cc dVIN/dt from the amplifier. A feed-forward capacitor in the amplifier delivers most of that current, so VOUT stands 13 mV high instead of 49 mV, and on the falling ramp 14 mV low instead of 50 mV (doc/failures/line_ramp_tracking.md). With EN tied to VIN the wake-up ends 2.4 to 6.1 us after VIN passes the threshold. The wakeup bench, with VIN present and EN rising, reads 3.42 us at slow_cold on the schematic and 3.46 us on the extracted core (`signoff sim signoff/homeward_rail.toml wakeup --corner slow_cold`).
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # VOUT rises while VIN ramps at 0.33 V/us
 
-In the poweron bench at fast_hot, VIN climbs from 0 to 3.3 V in 10 us. The lock-out releases at 2.1 V, and VOUT settles while VIN is still climbing. VOUT then stood about 50 mV high until the ramp ended, and row poweron_vout_peak (1.236 V) was missed until the fix below. With the extracted core and Cc of 3.2 pF the peak read 1.249 V (`signoff sim signoff/homeward_rail.toml poweron --corner fast_hot --at tramp=10u`). At the slow corners the ramp ends at 2.5 V before the loop settles, so VOUT never exceeds 1.200 V.
+In the poweron bench at fast_hot, VIN climbs from 0 to 3.3 V in 10 us. The lock-out releases at 2.1 V, and VOUT settles while VIN is still climbing. VOUT then stood about 50 mV high until the ramp ended, and row poweron_vout_peak (1.236 V) was missed until the fix below. With the extracted core and Cc of 3.2 pF the peak read 1.249 V (`signoff sim signoff/homeward_rail.toml poweron --corner fast_hot --at tramp=10u`). At the slow corners the ramp ends at 2.5 V before the loop settles, so VOUT never exceeds 1.200 V. On the falling ramp the error had the other sign, and VOUT read 1.150 V at fast_hot while VIN was still above 2.5 V, under the 1.164 V of row poweron_vout_fall_low. With the fix it reads 1.186 V there (extracted core, same command).
 
 ## Cause
 
