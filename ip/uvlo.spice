@@ -24,13 +24,13 @@ xkick_upper hysteresis string cap_cmim w=11.4u l=11.4u          ; 195 fF lands h
 * overtakes the mirrored reference once the drop across xbottom passes the density step.
 xreference mirror base vss vss sg13_hv_nmos w=64u l=4u ng=4     ; half of xdiode, for the current that slews detect at small overdrive
 xmirror_pullup mirror en vin vin sg13_hv_pmos w=0.5u l=0.5u     ; mirror off in power-down
-xmirror_diode mirror mirror mirror_source vin sg13_hv_pmos w=2u l=2u ; small gate, since the mirror node recovers from 0 V after each EN rise; 2u/1u widened the threshold spread by a third
+xmirror_diode mirror mirror mirror_source vin sg13_hv_pmos w=2u l=2u ; small gate, since the mirror node recovers from 0 V after each EN rise
 xmirror_out detect mirror detect_source vin sg13_hv_pmos w=2u l=2u  ; 1:1
 * The degeneration caps the pull-up on detect at a few microamps. Without it, while the solver steps
 * gmin down, the mirror node sits low, detect reads VIN low until the last steps, and the macro's
 * operating point then fails to converge.
-xdegenerate_diode vin mirror_source vss rppd w=0.5u l=289u       ; 150 kOhm, about 70 mV at the trip
-xdegenerate_out vin detect_source vss rppd w=0.5u l=289u         ; matched to xdegenerate_diode
+xdegenerate_diode vin mirror_source vss rppd w=0.5u l=578u       ; 300 kOhm, about 140 mV at the trip; 150 kOhm stopped the macro's operating point
+xdegenerate_out vin detect_source vss rppd w=0.5u l=578u         ; matched to xdegenerate_diode
 * On a fast VIN ramp with EN tied to VIN the mirror node must not ride up with VIN, or the reference
 * lags the sense side and the lock-out trips below its threshold. This capacitor holds it back.
 xmirror_cap mirror vss cap_cmim w=2.8u l=2.8u                   ; 12 fF, 50 fF cost 120 ns of EN-rise delay at slow_hot
@@ -55,12 +55,12 @@ xstart_pa start_b en vin vin sg13_hv_pmos w=1u l=0.5u
 xstart_pb start_b late vin vin sg13_hv_pmos w=1u l=0.5u
 xstart_na start_b en start_stack vss sg13_hv_nmos w=1u l=0.5u
 xstart_nb start_stack late vss vss sg13_hv_nmos w=1u l=0.5u
-xprecharge base start_b vin vin sg13_hv_pmos w=4u l=0.5u        ; overshoot is the safe side; 1u/2u left tap ahead of base and gave false trips
+xprecharge base start_b vin vin sg13_hv_pmos w=2u l=0.5u        ; 4u/0.5u lifted base so far that tap lagged it after the pulse and tripped at 1.85 V at fast_high_rc; 1u/2u left tap ahead during the pulse
 
 * LOGIC
 xenb_p enb en vin vin sg13_hv_pmos w=1u l=0.5u
 xenb_n enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
-xgood_p good detect vin vin sg13_hv_pmos w=2u l=0.5u            ; switches above VIN/2, so detect swings less after EN rise
+xgood_p good detect vin vin sg13_hv_pmos w=2u l=0.5u            ; switches above VIN/2, so detect swings less after EN rise; with 1u the macro's operating point failed
 xgood_n good detect vss vss sg13_hv_nmos w=0.5u l=0.5u
 xnand_pa ready en vin vin sg13_hv_pmos w=1u l=0.5u              ; EN low forces ena low through this gate alone
 xnand_pb ready good vin vin sg13_hv_pmos w=1u l=0.5u
