@@ -77,20 +77,25 @@ When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output 
 
 ## VIN lock-out and power-on
 
-The lock-out releases the internal enable ena only while EN is high and VIN is above its threshold, with no use of VREF. VIN trips at the drops of a PMOS and an NMOS diode plus the current of a 1.2 MOhm rppd string times its resistance. A comparator fixes that current where the drop across the bottom 115 kOhm equals the density step between two NMOS devices. The diodes fall with temperature and the density step rises with it, so the threshold moves mostly with process. The hysteresis shorts 224 kOhm of the string once VIN is good. A 25 ns pulse after each EN rise lifts the diode node so that the comparator settles from the safe side. EN falling drives ena low through one NAND gate and the output driver.
+The lock-out releases the internal enable ena only while EN is high and VIN is above its threshold, with no use of VREF. VIN trips at the drops of a PMOS and an NMOS diode plus the current of a 1.1 MOhm rppd string times its resistance. A comparator fixes that current where the drop across the bottom 115 kOhm equals the density step between two NMOS devices. The diodes fall with temperature and the density step rises with it, so the threshold moves mostly with process. The hysteresis shorts 204 kOhm of the string once VIN is good. A 25 ns pulse after each EN rise lifts the diode node so that the comparator settles from the safe side. EN falling drives ena low through one NAND gate and the output driver.
 
 While ena is low, the pass gate and the amplifier output are pulled to VIN, pb and nb are off, the pgood latch is held in reset and PG is low. These pull-ups are PMOS devices whose gates sit at 0 V, so they hold from VIN of about 0.8 V. VOUT stays at 0 V until ena rises.
 
-The lock-out figures come from the uvlo bench, which drives the real ena and enb gate load of the macro (`signoff sim signoff/homeward_rail.toml uvlo -j 2 --corner tt,slow_cold,slow_hot,fast_hot`, schematic). The thresholds are mean - 3 sigma and mean + 3 sigma of 20 mismatch samples.
+The lock-out figures come from the uvlo bench, which drives the real ena and enb gate load of the macro, at the four corners of the configuration and at the five crossed corners that `make crossings` adds in build/crossings/crossings.toml (`signoff sim build/crossings/crossings.toml uvlo -j 2` at all nine corners, schematic). The thresholds are mean - 3 sigma and mean + 3 sigma of 20 mismatch samples. fast_hot_low_vin is fast_hot at 2.5 V and slow_cold_high_vin is slow_cold at 3.3 V. slow_low_rc is ss at -20 C and 2.5 V with bcs passives, fast_high_rc is fast_hot with wcs passives, and fast_cold_high_rc is ff at -20 C and 3.3 V with wcs passives.
 
 | Corner | Rising threshold (V) | Falling threshold (V) | Hysteresis (V) | EN-low current (nA) | EN fall to ena (ns) | EN rise to ena (us) |
 |---|---|---|---|---|---|---|
-| tt | 2.042 to 2.167 | 1.887 to 1.984 | 0.154 to 0.184 | 0.11 | 5.8 | 0.028 |
-| slow_cold | 2.085 to 2.211 | 1.966 to 2.055 | 0.118 to 0.157 | 0.12 | 6.4 | 0.045 |
-| slow_hot | 2.177 to 2.295 | 1.985 to 2.080 | 0.191 to 0.216 | 0.22 | 6.6 | 0.042 |
-| fast_hot | 2.026 to 2.150 | 1.833 to 1.928 | 0.191 to 0.222 | 0.68 | 5.4 | 0.023 |
+| tt | 2.141 to 2.250 | 1.998 to 2.086 | 0.141 to 0.166 | 0.29 | 6.1 | 0.036 |
+| slow_cold | 2.167 to 2.278 | 2.050 to 2.137 | 0.116 to 0.142 | 0.34 | 6.4 | 0.209 |
+| slow_hot | 2.297 to 2.401 | 2.121 to 2.209 | 0.175 to 0.193 | 0.48 | 6.6 | 0.062 |
+| fast_hot | 2.147 to 2.251 | 1.970 to 2.057 | 0.175 to 0.196 | 0.83 | 5.9 | 0.029 |
+| fast_hot_low_vin | 2.147 to 2.251 | 1.970 to 2.057 | 0.175 to 0.196 | 0.60 | 6.4 | 0.047 |
+| slow_cold_high_vin | 2.167 to 2.278 | 2.050 to 2.137 | 0.116 to 0.142 | 0.53 | 6.1 | 0.036 |
+| slow_low_rc | 2.240 to 2.356 | 2.116 to 2.209 | 0.124 to 0.149 | 0.09 | 6.4 | 0.347 |
+| fast_high_rc | 2.057 to 2.161 | 1.889 to 1.974 | 0.167 to 0.188 | 1.23 | 6.0 | 0.031 |
+| fast_cold_high_rc | 1.935 to 2.040 | 1.819 to 1.908 | 0.114 to 0.134 | 0.67 | 5.7 | 0.030 |
 
-The same bench at fast_hot with 2.5 V and at slow_cold with 3.3 V, without mismatch, gives EN-rise delays of 0.031 and 0.028 us (`--at vdd=2.5` and `--at vdd=3.3`, schematic). With the passive corners swapped against the transistor corners, run on the block alone with plain ngspice while it was designed and without mismatch, the thresholds move by about 40 mV for each 10% of sheet resistance: the falling threshold reads 1.807 V at fast_hot with wcs passives and the rising threshold 2.333 V at slow_hot with bcs passives.
+The thresholds are lowest at fast_cold_high_rc and highest at slow_hot. The EN rise is slowest where the rising threshold is highest against a 2.5 V supply, and at slow_low_rc it misses the 0.3 us row (doc/failures/uvlo_false_trips.md).
 
 The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 4 --corner tt,slow_cold,slow_hot,fast_hot`, extracted core). PG rose once in every case and never went high with VOUT under 1.10 V.
 

@@ -25,3 +25,22 @@ The 4 um string switch dropped enough at slow_cold to move the falling threshold
 With the lock-out inside, the macro's operating point no longer converged in the stb, dcreg and psr benches at any corner, and rewake failed at slow_cold and 10 mA. While ngspice steps gmin down, the shunts hold the mirror node low, so the pull-up on detect wins and ena stays low until the last steps. The whole macro then has to jump from power-down to regulation within one step, and gmin and source stepping both fail. The fallback transient operating point cannot close the loop of stb through its 1 GH break, so it returned VOUT at VIN.
 
 We degenerated the PMOS mirror with 300 kOhm in each source. The pull-up on detect is then limited to a few microamps, the shunts pull detect low early in the stepping, and ena is high while the macro converges. Every stb, dcreg and psr run then converged at all four corners, and the EN-rise delay fell from up to 0.27 us to under 50 ns, since the pull-up no longer holds detect high for long after EN rises.
+
+## Falling threshold and EN-rise delay at crossed corners
+
+The lock-out has no reference, so its threshold moves with process, temperature and the passives. `make crossings` ran the uvlo bench at five crossed corners on the schematic with the circuit of commit 4582e0f. At fast_cold_high_rc (ff, -20 C, 3.3 V, wcs passives) the rising threshold read 1.856 V and the falling threshold 1.731 V (mean - 3 sigma of 20 samples), and the falling threshold at fast_high_rc was also under 1.80 V. At slow_low_rc (ss, -20 C, 2.5 V, bcs passives) the rising threshold was 2.224 V, which leaves little overdrive at 2.5 V, and ena rose 0.474 us after EN.
+
+Two things make the EN rise slow at small overdrive. The start pulse lifts base well above its final level, so the reference pulls the mirror node to 0 V, and the node recovers through the degeneration into the gates of the mirror. Then detect falls with only the difference of the sense and mirrored currents, which was 60 nA against 0.3 uA in the mirror at slow_low_rc, with VIN at 2.5 V and detect held at 1.2 V (block alone, plain ngspice, with the upper string at 4 x 190 kOhm).
+
+We raised the upper string from 4 x 155 to 4 x 195 kOhm and cut the shorted hysteresis from 224 to 204 kOhm, so the falling threshold rises more than the rising one. To win back EN-rise time, the comparator runs at twice its current, with xreference at half of xdiode and xsense at 12/6 um. The mirror devices shrank from 3/4 to 2/2 um, and the PMOS of the inverter behind detect doubled, so that it switches above VIN/2.
+
+Several steps on the way failed, each on the schematic:
+
+- Halving the degeneration to 150 kOhm brought the EN rise at slow_low_rc to 0.24 us and met every uvlo row, but the macro's operating point then failed again in the stb bench at slow_cold, and 220 kOhm failed too. With the inverter PMOS back at 1 um it also failed, so the operating point depends on both.
+- At 300 kOhm with the doubled sense device, the 4/0.5 um precharge lifted base so far that tap lagged it after the pulse, and the EN pulse at 1.85 V raised ena at fast_high_rc. The precharge is now 2/0.5 um.
+- Mirror devices of 2/1 um widened the threshold spread by a third with 150 kOhm. A capacitor of 2 um square from detect to VIN let a 30 ns ramp to 2.0 V with EN tied raise ena at fast_hot. At 2.6 um square one tt sample of the uvlo bench stopped on a timestep failure, and 2.7 um square runs every sample.
+- Capacitors across the degeneration resistors, or a bypassed resistor in series with the pull-up on detect, kept the operating point but slowed the EN rise or let ena rise below 1 V on the transient from 0 V.
+
+The uvlo bench now meets every threshold, current and EN-fall row at the four corners and the five crossed corners on the schematic (`signoff sim build/crossings/crossings.toml uvlo -j 2` at all nine corners). The lowest rising threshold is 1.935 V and the lowest falling threshold 1.819 V, both at fast_cold_high_rc, and the highest rising threshold is 2.401 V at slow_hot. The EN rise at slow_low_rc still takes 0.347 us against 0.3 us, and 0.209 us at slow_cold. The lock-out draws 3.5 uA at tt instead of 3.1 uA.
+
+On the block alone with plain ngspice, an EN rise with VIN held 30 mV under the rising threshold left ena low at tt, slow_cold, slow_hot, fast_hot, slow_low_rc and fast_cold_high_rc, with detect no lower than 1.45 V. Ramps from 0 V with EN tied to VIN, in 30 ns and 10 us to 2.0 V at fast_hot and to 1.85 V at fast_cold_high_rc, and in 30 ns to 2.05 V at tt and slow_cold, never raised ena.
