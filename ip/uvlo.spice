@@ -60,7 +60,7 @@ xprecharge base start_b vin vin sg13_hv_pmos w=2u l=0.5u        ; 4u/0.5u lifted
 * LOGIC
 xenb_p enb en vin vin sg13_hv_pmos w=1u l=0.5u
 xenb_n enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
-xgood_p good detect vin vin sg13_hv_pmos w=4u l=0.5u            ; switches above VIN/2, so detect swings less after EN rise; with 1u or 2u the macro's operating point failed in some samples
+xgood_p good detect vin vin sg13_hv_pmos w=6u l=0.5u            ; switches above VIN/2, so detect swings less after EN rise; with 1u to 4u the macro's operating point failed in some runs
 xgood_n good detect vss vss sg13_hv_nmos w=0.5u l=0.5u
 xnand_pa ready en vin vin sg13_hv_pmos w=1u l=0.5u              ; EN low forces ena low through this gate alone
 xnand_pb ready good vin vin sg13_hv_pmos w=1u l=0.5u
