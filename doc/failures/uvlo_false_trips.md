@@ -32,15 +32,15 @@ The lock-out has no reference, so its threshold moves with process, temperature 
 
 Two things make the EN rise slow at small overdrive. The start pulse lifts base well above its final level, so the reference pulls the mirror node to 0 V, and the node recovers through the degeneration into the gates of the mirror. Then detect falls with only the difference of the sense and mirrored currents, which was 60 nA against 0.3 uA in the mirror at slow_low_rc, with VIN at 2.5 V and detect held at 1.2 V (block alone, plain ngspice, with the upper string at 4 x 190 kOhm).
 
-We raised the upper string from 4 x 155 to 4 x 195 kOhm and cut the shorted hysteresis from 224 to 204 kOhm, so the falling threshold rises more than the rising one. To win back EN-rise time, the comparator runs at twice its current, with xreference at half of xdiode and xsense at 12/6 um. The mirror devices shrank from 3/4 to 2/2 um, and the PMOS of the inverter behind detect is four times wider, so that it switches above VIN/2.
+We raised the upper string from 4 x 155 to 4 x 195 kOhm and cut the shorted hysteresis from 224 to 204 kOhm, so the falling threshold rises more than the rising one. To win back EN-rise time, the comparator runs at twice its current, with xreference at half of xdiode and xsense at 12/6 um. The mirror devices shrank from 3/4 to 2/2 um, and the PMOS of the inverter behind detect is six times wider, so that it switches above VIN/2.
 
 Several steps on the way failed, each on the schematic:
 
-- Halving the degeneration to 150 kOhm brought the EN rise at slow_low_rc to 0.24 us and met every uvlo row, but the macro's operating point then failed again in the stb bench at slow_cold, and 220 kOhm failed too. At 300 kOhm it failed with the inverter PMOS at 1 um, and at 2 um in 3 of the 20 mismatch samples of the stb bench at slow_cold. At 4 um every sample converges.
+- Halving the degeneration to 150 kOhm brought the EN rise at slow_low_rc to 0.24 us and met every uvlo row, but the macro's operating point then failed again in the stb bench at slow_cold, and 220 kOhm failed too. At 300 kOhm it failed with the inverter PMOS at 1 um, at 2 um in 3 of the 20 mismatch samples of the stb bench at slow_cold, at 4 um in the dcreg bench at slow_cold and 3.3 V, and at 6 um still in one stb sample at slow_cold (sample 2 at 0 mA). The original lock-out converges in those runs, so the operating point of the macro with this lock-out is not solved yet.
 - At 300 kOhm with the doubled sense device, the 4/0.5 um precharge lifted base so far that tap lagged it after the pulse, and the EN pulse at 1.85 V raised ena at fast_high_rc. The precharge is now 2/0.5 um.
 - Mirror devices of 2/1 um widened the threshold spread by a third with 150 kOhm. A capacitor of 2 um square from detect to VIN let a 30 ns ramp to 2.0 V with EN tied raise ena at fast_hot. At 2.6 um square one tt sample of the uvlo bench stopped on a timestep failure, and 2.7 um square runs every sample.
 - Capacitors across the degeneration resistors, or a bypassed resistor in series with the pull-up on detect, kept the operating point but slowed the EN rise or let ena rise below 1 V on the transient from 0 V.
 
 The uvlo bench now meets every threshold, current and EN-fall row at the four corners and the five crossed corners on the schematic, and the EN-rise row at all but slow_low_rc (`signoff sim build/crossings/crossings.toml uvlo -j 2` at all nine corners). The lowest rising threshold is 1.933 V and the lowest falling threshold 1.817 V, both at fast_cold_high_rc, and the highest rising threshold is 2.400 V at slow_hot. The EN rise at slow_low_rc still takes 0.343 us against 0.3 us, and 0.200 us at slow_cold. The lock-out draws 3.5 uA at tt instead of 3.1 uA.
 
-On the block alone with plain ngspice, an EN rise with VIN held 30 mV under the rising threshold left ena low at tt, slow_cold, slow_hot, fast_hot, slow_low_rc and fast_cold_high_rc, with detect no lower than 1.46 V. Ramps from 0 V with EN tied to VIN, in 30 ns and 10 us to 2.0 V at fast_hot and to 1.85 V at fast_cold_high_rc, and in 30 ns to 2.05 V at tt and slow_cold, never raised ena. We ran these ramps with the inverter PMOS at 2 um.
+On the block alone with plain ngspice, an EN rise with VIN held 30 mV under the rising threshold left ena low at tt, slow_cold, slow_hot, fast_hot, slow_low_rc and fast_cold_high_rc, with detect no lower than 1.47 V. Ramps from 0 V with EN tied to VIN, in 30 ns and 10 us to 2.0 V at fast_hot and to 1.85 V at fast_cold_high_rc, and in 30 ns to 2.05 V at tt and slow_cold, never raised ena. We ran these ramps with the inverter PMOS at 2 um, and repeated the 30 ns ramp at fast_hot and the 10 us ramp at fast_cold_high_rc at 6 um.
