@@ -36,7 +36,7 @@ We raised the upper string from 4 x 155 to 4 x 195 kOhm and cut the shorted hyst
 
 Several steps on the way failed, each on the schematic:
 
-- Halving the degeneration to 150 kOhm brought the EN rise at slow_low_rc to 0.24 us and met every uvlo row, but the macro's operating point then failed again in the stb bench at slow_cold, and 220 kOhm failed too. At 300 kOhm it failed with the inverter PMOS at 1 um, at 2 um in 3 of the 20 mismatch samples of the stb bench at slow_cold, at 4 um in the dcreg bench at slow_cold and 3.3 V, and at 6 um still in one stb sample at slow_cold (sample 2 at 0 mA). The original lock-out converges in those runs, so the operating point of the macro with this lock-out is not solved yet.
+- Halving the degeneration to 150 kOhm brought the EN rise at slow_low_rc to 0.24 us and met every uvlo row, but the macro's operating point then failed again in the stb bench at slow_cold, and 220 kOhm failed too. At 300 kOhm it failed with the inverter PMOS at 1 um, at 2 um in 3 of the 20 mismatch samples of the stb bench at slow_cold, at 4 um in the dcreg bench at slow_cold and 3.3 V, and at 6 um still in one stb sample at slow_cold (sample 2 at 0 mA). The original lock-out converges in that dcreg run, so the operating point of the macro with this lock-out is not solved yet.
 - At 300 kOhm with the doubled sense device, the 4/0.5 um precharge lifted base so far that tap lagged it after the pulse, and the EN pulse at 1.85 V raised ena at fast_high_rc. The precharge is now 2/0.5 um.
 - Mirror devices of 2/1 um widened the threshold spread by a third with 150 kOhm. A capacitor of 2 um square from detect to VIN let a 30 ns ramp to 2.0 V with EN tied raise ena at fast_hot. At 2.6 um square one tt sample of the uvlo bench stopped on a timestep failure, and 2.7 um square runs every sample.
 - Capacitors across the degeneration resistors, or a bypassed resistor in series with the pull-up on detect, kept the operating point but slowed the EN rise or let ena rise below 1 V on the transient from 0 V.
