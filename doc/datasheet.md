@@ -85,15 +85,15 @@ The lock-out figures come from the uvlo bench, which drives the real ena and enb
 
 | Corner | Rising threshold (V) | Falling threshold (V) | Hysteresis (V) | EN-low current (nA) | EN fall to ena (ns) | EN rise to ena (us) |
 |---|---|---|---|---|---|---|
-| tt | 2.140 to 2.248 | 1.995 to 2.086 | 0.143 to 0.164 | 0.30 | 6.4 | 0.035 |
-| slow_cold | 2.168 to 2.274 | 2.047 to 2.138 | 0.120 to 0.137 | 0.35 | 6.4 | 0.200 |
-| slow_hot | 2.297 to 2.400 | 2.120 to 2.208 | 0.176 to 0.194 | 0.48 | 6.6 | 0.059 |
-| fast_hot | 2.146 to 2.251 | 1.967 to 2.056 | 0.178 to 0.196 | 0.86 | 6.2 | 0.028 |
-| fast_hot_low_vin | 2.146 to 2.251 | 1.967 to 2.056 | 0.178 to 0.196 | 0.64 | 6.5 | 0.043 |
-| slow_cold_high_vin | 2.168 to 2.274 | 2.047 to 2.138 | 0.120 to 0.137 | 0.52 | 6.3 | 0.035 |
-| slow_low_rc | 2.240 to 2.356 | 2.111 to 2.209 | 0.128 to 0.147 | 0.10 | 6.4 | 0.343 |
-| fast_high_rc | 2.057 to 2.160 | 1.888 to 1.972 | 0.169 to 0.188 | 1.30 | 6.3 | 0.029 |
-| fast_cold_high_rc | 1.933 to 2.040 | 1.817 to 1.908 | 0.114 to 0.134 | 0.68 | 6.0 | 0.029 |
+| tt | 2.141 to 2.246 | 1.994 to 2.087 | 0.146 to 0.160 | 0.30 | 6.4 | 0.035 |
+| slow_cold | 2.167 to 2.275 | 2.046 to 2.137 | 0.120 to 0.138 | 0.35 | 6.4 | 0.196 |
+| slow_hot | 2.297 to 2.399 | 2.120 to 2.206 | 0.176 to 0.194 | 0.49 | 6.6 | 0.057 |
+| fast_hot | 2.145 to 2.249 | 1.966 to 2.056 | 0.177 to 0.193 | 0.90 | 6.4 | 0.027 |
+| fast_hot_low_vin | 2.145 to 2.249 | 1.966 to 2.056 | 0.177 to 0.193 | 0.67 | 6.5 | 0.042 |
+| slow_cold_high_vin | 2.167 to 2.275 | 2.046 to 2.137 | 0.120 to 0.138 | 0.54 | 6.4 | 0.035 |
+| slow_low_rc | 2.241 to 2.352 | 2.112 to 2.207 | 0.128 to 0.146 | 0.11 | 6.4 | 0.346 |
+| fast_high_rc | 2.058 to 2.158 | 1.887 to 1.972 | 0.170 to 0.187 | 1.32 | 6.4 | 0.029 |
+| fast_cold_high_rc | 1.933 to 2.039 | 1.818 to 1.905 | 0.113 to 0.135 | 0.63 | 6.2 | 0.028 |
 
 The thresholds are lowest at fast_cold_high_rc and highest at slow_hot. The EN rise is slowest where the rising threshold is highest against a 2.5 V supply, and at slow_low_rc it misses the 0.3 us row (doc/failures/uvlo_false_trips.md).
 

@@ -41,6 +41,6 @@ Several steps on the way failed, each on the schematic:
 - Mirror devices of 2/1 um widened the threshold spread by a third with 150 kOhm. A capacitor of 2 um square from detect to VIN let a 30 ns ramp to 2.0 V with EN tied raise ena at fast_hot. At 2.6 um square one tt sample of the uvlo bench stopped on a timestep failure, and 2.7 um square runs every sample.
 - Capacitors across the degeneration resistors, or a bypassed resistor in series with the pull-up on detect, kept the operating point but slowed the EN rise or let ena rise below 1 V on the transient from 0 V.
 
-The uvlo bench now meets every threshold, current and EN-fall row at the four corners and the five crossed corners on the schematic, and the EN-rise row at all but slow_low_rc (`signoff sim build/crossings/crossings.toml uvlo -j 2` at all nine corners). The lowest rising threshold is 1.933 V and the lowest falling threshold 1.817 V, both at fast_cold_high_rc, and the highest rising threshold is 2.400 V at slow_hot. The EN rise at slow_low_rc still takes 0.343 us against 0.3 us, and 0.200 us at slow_cold. The lock-out draws 3.5 uA at tt instead of 3.1 uA.
+The uvlo bench now meets every threshold, current and EN-fall row at the four corners and the five crossed corners on the schematic, and the EN-rise row at all but slow_low_rc (`signoff sim build/crossings/crossings.toml uvlo -j 2` at all nine corners). The lowest rising threshold is 1.933 V and the lowest falling threshold 1.818 V, both at fast_cold_high_rc, and the highest rising threshold is 2.399 V at slow_hot. The EN rise at slow_low_rc still takes 0.346 us against 0.3 us, and 0.196 us at slow_cold. The lock-out draws 3.5 uA at tt instead of 3.1 uA.
 
 On the block alone with plain ngspice, an EN rise with VIN held 30 mV under the rising threshold left ena low at tt, slow_cold, slow_hot, fast_hot, slow_low_rc and fast_cold_high_rc, with detect no lower than 1.47 V. Ramps from 0 V with EN tied to VIN, in 30 ns and 10 us to 2.0 V at fast_hot and to 1.85 V at fast_cold_high_rc, and in 30 ns to 2.05 V at tt and slow_cold, never raised ena. We ran these ramps with the inverter PMOS at 2 um, and repeated the 30 ns ramp at fast_hot and the 10 us ramp at fast_cold_high_rc at 6 um.
