@@ -17,6 +17,11 @@ xdut vin 0 en vref vout pg homeward_rail
 cpg pg 0 50f
 rload vout 0 {1.2/iload}
 
+* Some runs at crossed corners left the first operating-point matrix singular, with NaN on every
+* node. A 1 TOhm shunt on each node, far below any conductance of the working circuit, gives every
+* node a DC path.
+.option rshunt=1e12
+
 .control
 op
 let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
