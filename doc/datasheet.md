@@ -57,9 +57,9 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 | bleed | sg13_hv_nmos 40/4 um, 20 nb units | 40.2 uA |
 | cout | 18 cap_cmim units of 74.5 um square, 99,900 um2, 150 pF | none |
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
-| uvlo | PMOS and NMOS diodes with a 1.2 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.1 uA |
+| uvlo | PMOS and NMOS diodes with a 1.1 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.5 uA |
 
-The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.4 uA at fast_hot. The iq bench reads 96.5 uA for the whole macro at tt with it (`signoff sim signoff/homeward_rail.toml iq --corner tt --schematic`).
+The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.9 uA at fast_hot. The iq bench reads 96.5 uA for the whole macro at tt with it (`signoff sim signoff/homeward_rail.toml iq --corner tt --schematic`).
 
 The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. The outstage bench, run with plain ngspice while the block was designed, measured 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
 
