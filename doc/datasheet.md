@@ -183,16 +183,7 @@ The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr 
 
 ## Runs outside the corners
 
-The function and stb benches were run once at the crossings of the specification's ranges, through `signoff sim` with `--at vdd`, and with the passive corners swapped by editing the model sections of the deck that signoff wrote:
-
-| Case | vout_error_pct | Phase margin at 0 mA |
-|---|---|---|
-| ff, 85 C, 2.5 V, bcs passives | 0.0031% | 59.8 deg |
-| ss, -20 C, 3.3 V, wcs passives | 0.0056% | 63.5 deg |
-| ss, -20 C, 2.5 V, bcs passives | 0.0061% | 63.6 deg |
-| ff, 85 C, 3.3 V, wcs passives | 0.0038% | 59.8 deg |
-
-These runs predate the drawn core. `make crossings` now runs each block's shortest bench at crossed corners into doc/crossings.md, and it has not been run on the drawn core yet.
+`make crossings` runs each block's shortest bench once at five corners that cross the locked ones, with the drawn cells from their extraction, and writes doc/crossings.md, which names its commit. Every row holds there except the lock-out's EN-rise delay at ss, 2.5 V, -20 C with low R and C (0.346 us against 0.3 us). Two mismatch samples, one of the ea bench and one of stb, stop in their first operating point at crossed corners. Both stand in signoff/pending.
 
 ## Known limits
 
