@@ -17,7 +17,7 @@ The circuit is the three-stage capless regulator: a PMOS-input folded-cascode er
 
 ## Results
 
-doc/datasheet.md holds the table of every row, from the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit e4b8088, at tt, slow_cold, slow_hot and fast_hot, with the five core cells simulated from their Magic extraction. `signoff run signoff/core.toml` passes DRC, LVS and extraction for all five cells. The Verilog-A model and the VIN lock-out are not in yet (signoff/pending).
+doc/datasheet.md holds the table of every row, from the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot, with the five core cells simulated from their Magic extraction. `signoff run signoff/core.toml` passes DRC, LVS and extraction for all five cells. Every row is met except the model's, which is not built yet (signoff/pending). doc/crossings.md holds the crossed corners, run outside CI.
 
 | Corner | Process | VIN | Temperature | rppd and MIM | Why |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ make test    # pytest, then both signoff runs
 
 `make test` draws the core first (`make layout` writes build/gds/CELL.gds), then runs `signoff run signoff/core.toml`, which judges the five drawn cells, and `signoff run signoff/homeward_rail.toml`, which runs every bench of the macro with the drawn cells taken from their extraction.
 
-One whole `bash .ci/run` on a clean clone, both signoff runs included, took 579 s on eight cores (commit e4b8088).
+One whole `bash .ci/run` on a clean clone, both signoff runs included, took 772 s on eight cores (commit 4cafed0).
 
 While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. Neither runs in CI.
 
@@ -65,4 +65,4 @@ While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one cor
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the Verilog-A model, its row and its fault, the PSR stretch row at 1 MHz, and the power-on rows that miss at fast_hot with a 10 us VIN ramp.
+signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the Verilog-A model, its row and its fault, the PSR stretch row at 1 MHz, and three cases at crossed corners outside CI.

@@ -59,7 +59,7 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
 | uvlo | PMOS and NMOS diodes with a 1.1 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.5 uA |
 
-The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.9 uA at fast_hot. The iq bench reads 96.5 uA for the whole macro at tt with it (`signoff sim signoff/homeward_rail.toml iq --corner tt --schematic`).
+The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.9 uA at fast_hot. With it the iq bench reads 96.9 uA for the whole macro at tt on the extracted core, in the run of the table below.
 
 The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 limit, and 99,900 um2 in all. The outstage bench, run with plain ngspice while the block was designed, measured 150.1 pF at typical, 165.0 pF at wcs and 135.1 pF at bcs.
 
@@ -130,44 +130,55 @@ Areas and wiring are the figures of `signoff run signoff/core.toml` on the extra
 
 ## Electrical characteristics
 
-The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit e4b8088, at tt, slow_cold, slow_hot and fast_hot. The five core cells are simulated from their Magic extraction and the rest from the schematic, which the Status column calls extracted. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet, and the lock-out rows are not in the configuration yet (signoff/pending).
+The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot. The five core cells are simulated from their Magic extraction and uvlo, pass, bleed, cout and pgood from the schematic, which the Status column still calls the schematic. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet (signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit wakes, regulates and flags power-good, typical corner | at most 3 | 0.0088333 | % | tt | 0.0088333 | 0.0088333 | met on the schematic |
-| Whole circuit wakes, regulates and flags power-good, every corner | at most 3 | 0.012 | % | slow_hot | 0.0088333 | 0.012 | met on the schematic |
-| Loop phase margin at 0, 0.1, 1 and 10 mA | at least 45 | 58.675 | deg | fast_hot iload=0 | 58.675 | 97.877 | met on the schematic |
-| Undershoot, 0.1 to 10 mA step with 1 us edges | at most 150 | 110.15 | mV | slow_hot ihigh=10m ilow=0.1m tedge=1u | 84.115 | 110.15 | met on the schematic |
-| Wake-up from EN to Vout within 2% with power-good high, 1 mA | at most 10 | 3.5705 | us | slow_cold iload=1m | 1.727 | 3.5705 | met on the schematic |
-| Wake-up within 5 us (stretch) | at most 5 | 3.5705 | us | slow_cold iload=1m | 1.727 | 3.5705 | met on the schematic (stretch) |
-| Lowest Vout over load and line, every corner | at least 1.164 | 1.1999 | V | slow_hot vdd=3.3 | 1.1999 | 1.1999 | met on the schematic |
+| Whole circuit wakes, regulates and flags power-good, typical corner | at most 3 | 0.010417 | % | tt | 0.010417 | 0.010417 | met on the schematic |
+| Whole circuit wakes, regulates and flags power-good, every corner | at most 3 | 0.01425 | % | slow_hot | 0.010417 | 0.01425 | met on the schematic |
+| Loop phase margin at 0, 0.1, 1 and 10 mA | at least 45 | 58.895 | deg | fast_hot iload=0 | 58.895 | 97.701 | met on the schematic |
+| Undershoot, 0.1 to 10 mA step with 1 us edges | at most 150 | 111.07 | mV | slow_hot ihigh=10m ilow=0.1m tedge=1u | 84.908 | 111.07 | met on the schematic |
+| Wake-up from EN to Vout within 2% with power-good high, 1 mA | at most 10 | 3.6999 | us | slow_cold iload=1m | 1.6533 | 3.6999 | met on the schematic |
+| Wake-up within 5 us (stretch) | at most 5 | 3.6999 | us | slow_cold iload=1m | 1.6533 | 3.6999 | met on the schematic (stretch) |
+| Lowest Vout over load and line, every corner | at least 1.164 | 1.1998 | V | slow_hot vdd=3.3 | 1.1998 | 1.1999 | met on the schematic |
 | Highest Vout over load and line, every corner | at most 1.236 | 1.2 | V | fast_hot vdd=2.5 | 1.1999 | 1.2 | met on the schematic |
-| Lowest Vout over load with mismatch, mean - 3 sigma | at least 1.164 | 1.1899 | V | fast_hot, 3sigma of 20 samples | 1.1899 | 1.2098 | met on the schematic |
-| Highest Vout over load with mismatch, mean + 3 sigma | at most 1.236 | 1.2098 | V | fast_hot, 3sigma of 20 samples | 1.19 | 1.2098 | met on the schematic |
-| PSR at 1 kHz, 10 mA | at most -36 | -56.824 | dB | slow_hot iload=10m | -60.154 | -56.824 | met on the schematic |
-| PSR at 1 MHz, 10 mA (stretch) | at most -20 | -3.2209 | dB | slow_hot iload=10m | -4.2311 | -3.2209 | missed on the schematic (stretch) |
-| Quiescent input current at zero load, bleed included | at most 100 | 91.358 | uA | tt iload=0 | 91.358 | 91.358 | met on the schematic |
-| Power-down input current at 3.3 V and 85 C | at most 1 | 0.073782 | uA | fast_hot temp=85 vdd=3.3 | 0.0047623 | 0.073782 | met on the schematic |
+| Lowest Vout over load with mismatch, mean - 3 sigma | at least 1.164 | 1.1923 | V | fast_hot, 3sigma of 20 samples | 1.1923 | 1.2076 | met on the schematic |
+| Highest Vout over load with mismatch, mean + 3 sigma | at most 1.236 | 1.2077 | V | fast_hot, 3sigma of 20 samples | 1.1924 | 1.2077 | met on the schematic |
+| PSR at 1 kHz, 10 mA | at most -36 | -67.719 | dB | slow_hot iload=10m | -70.121 | -67.719 | met on the schematic |
+| PSR at 1 MHz, 10 mA (stretch) | at most -20 | -9.7529 | dB | slow_hot iload=10m | -12.483 | -9.7529 | missed on the schematic (stretch) |
+| Quiescent input current at zero load, bleed included | at most 100 | 96.897 | uA | tt iload=0 | 96.897 | 96.897 | met on the schematic |
+| Power-down input current at 3.3 V and 85 C | at most 1 | 0.074524 | uA | fast_hot temp=85 vdd=3.3 | 0.0048305 | 0.074524 | met on the schematic |
 | Beta-multiplier start-up, EN to 90% of final current, worst of first start and restart | at most 5 | 1.7873 | us | slow_hot | 0.82649 | 1.7873 | met |
-| Error-amplifier output high swing, distance below VIN, loaded by the buffer | at most 0.4 | 0.31811 | V | fast_hot | 0.20421 | 0.31811 | met |
+| Error-amplifier output high swing, distance below VIN, loaded by the buffer | at most 0.4 | 0.35625 | V | fast_hot | 0.22459 | 0.35625 | met |
 | Pass-device current at 1.0 V source-gate voltage and 1.3 V source-drain voltage | at least 10 | 12.296 | mA | slow_cold | 12.296 | 12.296 | met on the schematic |
 | Model undershoot against transistors, 0.1 to 10 mA with 1 us edges | at most 20 |  | % |  |  |  | not measured |
 | PG rises exactly once after a short power-down | at least 1, at most 1 | 1 |  | tt iload=0 toff=0.2u | 1 | 1 | met on the schematic |
-| Lowest VOUT once PG is high after a short power-down | at least 1 | 1.1853 | V | slow_cold iload=10m toff=5u | 1.1853 | 1.1998 | met on the schematic |
+| Lowest VOUT once PG is high after a short power-down | at least 1 | 1.1877 | V | slow_cold iload=10m toff=0.2u | 1.1877 | 1.1992 | met on the schematic |
 | PG stays high through the 0.1 to 10 mA load step | at most 0 | 0 |  | tt ihigh=10m ilow=0.1m tedge=1u | 0 | 0 | met on the schematic |
-| Load-release overshoot, 10 to 0.1 mA in 1 us | at most 150 | 149.31 | mV | slow_hot ihigh=10m ilow=0.1m tedge=1u | 116.67 | 149.31 | met on the schematic |
-| PG rising threshold as a share of 1.2 V | at least 91, at most 95 | 93.807 | % | slow_hot | 93.602 | 93.807 | met on the schematic |
-| PG falling threshold | at most 1 | 0.96881 | V | slow_cold | 0.9674 | 0.96881 | met on the schematic |
-| Amplifier input-referred offset, mean and 3 sigma | at least -7, at most 7 | -3.7601 | mV | tt, 3sigma of 20 samples | -3.7601 | 3.3835 | met |
+| Load-release overshoot, 10 to 0.1 mA in 1 us | at most 150 | 149.66 | mV | slow_hot ihigh=10m ilow=0.1m tedge=1u | 116.93 | 149.66 | met on the schematic |
+| PG rising threshold as a share of 1.2 V | at least 91, at most 95 | 93.811 | % | slow_hot | 93.606 | 93.811 | met on the schematic |
+| PG falling threshold | at most 1 | 0.96879 | V | slow_cold | 0.96737 | 0.96879 | met on the schematic |
+| Amplifier input-referred offset, mean and 3 sigma | at least -7, at most 7 | -5.1124 | mV | tt, 3sigma of 20 samples | -5.1124 | 4.9768 | met |
 | Second to first ring swing after a 10 to 10.5 mA step in 10 ns | at most 0.25 | 0 |  | tt ihigh=10m istep=0.5m tedge=10n | 0 | 0 | met on the schematic |
 | Bias mirror overshoot at start-up with the macro's loads | at most 25 | 0 | % | tt | 0 | 0 | met |
-| PG rising threshold as a share of 1.2 V, every mismatch sample | at least 91, at most 95 | 94.403 | % | slow_hot sample 6 | 93.188 | 94.403 | met on the schematic |
-| PG falling threshold, every mismatch sample | at most 1 | 0.97298 | V | slow_cold sample 15 | 0.96089 | 0.97298 | met on the schematic |
+| PG rising threshold as a share of 1.2 V, every mismatch sample | at least 91, at most 95 | 94.41 | % | slow_hot sample 6 | 93.196 | 94.41 | met on the schematic |
+| PG falling threshold, every mismatch sample | at most 1 | 0.97274 | V | slow_cold sample 15 | 0.96067 | 0.97274 | met on the schematic |
 | Beta-multiplier start-up, every mismatch sample must start | at most 5 | 2.2418 | us | slow_hot sample 20 | 0.67087 | 2.2418 | met |
-| Loop phase margin at 0 and 10 mA, every mismatch sample | at least 45 | 60.06 | deg | tt iload=0 sample 1 | 60.06 | 97.762 | met on the schematic |
-| Loop phase margin at 0, 0.1, 1 and 10 mA with 100 pF of domain capacitance | at least 45 | 46.982 | deg | fast_hot cdomain=100p iload=0 | 46.982 | 97.432 | met on the schematic |
-| Undershoot, 0.1 to 10 mA in 1 us, with 100 pF of domain capacitance | at most 150 | 114.98 | mV | slow_hot cdomain=100p ihigh=10m ilow=0.1m tedge=1u | 87.791 | 114.98 | met on the schematic |
-| Wake-up at 1 mA with 100 pF of domain capacitance | at most 10 | 3.5648 | us | slow_cold cdomain=100p iload=1m | 1.7201 | 3.5648 | met on the schematic |
+| Loop phase margin at 0 and 10 mA, every mismatch sample | at least 45 | 59.404 | deg | tt iload=0 sample 6 | 59.404 | 96.747 | met on the schematic |
+| Lock-out rising threshold, mean and 3 sigma | at least 1.9, at most 2.45 | 2.3986 | V | slow_hot, 3sigma of 20 samples | 2.1413 | 2.3986 | met on the schematic |
+| Lock-out falling threshold, mean - 3 sigma, where bias, amplifier and pgood still work | at least 1.8 | 1.9664 | V | fast_hot, 3sigma of 20 samples | 1.9664 | 2.206 | met on the schematic |
+| Lock-out hysteresis, mean - 3 sigma | at least 0.1 | 0.12041 | V | slow_cold, 3sigma of 20 samples | 0.12041 | 0.19402 | met on the schematic |
+| Lock-out supply current with EN low | at most 10 | 0.89872 | nA | fast_hot | 0.29901 | 0.89872 | met on the schematic |
+| EN fall to ena low, from EN leaving 90% of VIN | at most 20 | 6.587 | ns | slow_hot | 6.384 | 6.587 | met on the schematic |
+| EN rise to ena high with VIN at the corner's supply | at most 0.3 | 0.19637 | us | slow_cold | 0.027188 | 0.19637 | met on the schematic |
+| PG rises exactly once over a power-on and power-off | at least 1, at most 1 | 1 |  | tt tramp=10u | 1 | 1 | met on the schematic |
+| Times PG went high with VOUT under 1.10 V, up or down | at most 0 | 0 |  | tt tramp=10u | 0 | 0 | met on the schematic |
+| Highest VOUT over a power-on and power-off | at most 1.236 | 1.2134 | V | fast_hot tramp=10u | 1.1999 | 1.2134 | met on the schematic |
+| Lowest VOUT while VIN falls through 3.3 to 2.5 V | at least 1.164 | 1.1848 | V | tt tramp=10u | 1.1848 | 1.1992 | met on the schematic |
+| VIN passing the rising threshold to VOUT within 2% with PG high | at most 10 | 5.4542 | us | slow_cold tramp=200u | 2.2178 | 5.4542 | met on the schematic |
+| Loop phase margin at 0, 0.1, 1 and 10 mA with 100 pF of domain capacitance | at least 45 | 47.239 | deg | fast_hot cdomain=100p iload=0 | 47.239 | 97.268 | met on the schematic |
+| Undershoot, 0.1 to 10 mA in 1 us, with 100 pF of domain capacitance | at most 150 | 115.77 | mV | slow_hot cdomain=100p ihigh=10m ilow=0.1m tedge=1u | 88.472 | 115.77 | met on the schematic |
+| Wake-up at 1 mA with 100 pF of domain capacitance | at most 10 | 3.6942 | us | slow_cold cdomain=100p iload=1m | 1.6469 | 3.6942 | met on the schematic |
 
 ## Curves
 
@@ -190,5 +201,7 @@ The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr 
 - The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
 - The load-release overshoot meets its 150 mV row at slow_hot with 0.3 mV to spare on the extracted core (149.66 mV, `signoff sim signoff/homeward_rail.toml loadstep --corner slow_hot`), and the 100 pF domain margin at fast_hot there is 47.2 deg (doc/failures/load_release_overshoot.md).
 - PSR at 1 MHz is -9.9 to -12.7 dB against the stretch goal of -20 dB on the schematic, and -9.8 to -12.5 dB on the extracted core (`signoff sim signoff/homeward_rail.toml psr --corner tt,slow_cold,slow_hot,fast_hot`). 1 MHz lies above the loop's unity gain. The amplifier's line feed-forward raised it from about -3.3 dB.
-- Undershoot is 87 to 97 mV, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
-- The operating point of the benches that start in power-down converges at slow_cold only through ngspice's transient fallback. Their figures are read after EN rises, from the transient.
+- Undershoot reaches 111 mV at slow_hot on the extracted core, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
+- The quiescent current at tt is 96.9 uA against 100 uA, with the lock-out and the amplifier's feed-forward sinks included. At fast_hot it is 128.6 uA (`signoff sim signoff/homeward_rail.toml iq --corner fast_hot`, extracted core), since the specification limits it at typical only.
+- In the CI run the operating points of the stb and dcreg benches converged only through ngspice's transient fallback. Every bench of the whole macro carries a 1 TOhm shunt on each node, without which some mismatch samples stopped in the first operating point (doc/failures/uvlo_false_trips.md). Two samples at crossed corners still stop there (doc/crossings.md).
+- At ss, 2.5 V, -20 C with low R and C, a crossed corner, EN to ena takes 0.346 us against the 0.3 us the lock-out is allowed (schematic, doc/crossings.md).
