@@ -35,7 +35,7 @@ signoff: $(VENV)/done layout
 sim: $(VENV)/done layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-# Datasheet curves, from the schematic at every corner
+# Datasheet curves, from the extracted core at three corners
 plots: $(VENV)/done layout
 	signoff sim $(CONFIG) stb --corner tt --at cdomain=0
 	signoff sim $(CONFIG) loadstep --corner tt,slow_cold,fast_hot --at cdomain=0

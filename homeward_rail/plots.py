@@ -12,7 +12,7 @@ from .stb import loop_gain as return_ratio
 
 BUILD = Path("build/signoff")
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-SOURCE = "schematic netlist, signoff sim runs of `make plots`"
+SOURCE = "extracted core, signoff sim runs of `make plots`"
 
 
 def run_folder(bench, point):

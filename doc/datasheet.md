@@ -2,7 +2,7 @@
 
 Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2 for an always-on sensor domain. It regulates a 2.5 to 3.3 V input to 1.2 V for loads of 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and PG reports regulation, so firmware can duty-cycle the domain.
 
-Every figure in this document comes from the schematic netlist in ip/, simulated in ngspice 45 with the kit's corner models. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. Unless a section names another run, the figures come from the whole `signoff run` of commit e774ce3 whose table is under Electrical characteristics.
+Every figure in this document comes from ngspice 45 with the kit's corner models. The five core cells (bias, ea, buffer, miller, divider) are simulated from their Magic extraction and the other blocks from their schematic in ip/, unless a figure says schematic, and the Verilog-A model is not built yet. Unless a section names another run, the figures come from the whole `signoff run` of commit 4cafed0 whose table is under Electrical characteristics.
 
 ## Design
 
@@ -54,7 +54,7 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 | miller | Rz 15.7 kOhm (rppd 1/61 um), Cc 3.2 pF (cap_cmim 46.2 um square) | none |
 | divider | 26 rppd units of 9.2 kOhm, fb at 13/26, pgr at 14/26, pgf at 16/26, a dummy at each end | 5.0 uA |
 | pass | 12 instances of sg13_hv_pmos 256/0.4 um in 32 fingers, 3072 um in all | load |
-| bleed | sg13_hv_nmos 40/4 um, 20 nb units | 40.2 uA |
+| bleed | sg13_hv_nmos 40/4 um, 20 nb units | 40.1 uA |
 | cout | 18 cap_cmim units of 74.5 um square, 99,900 um2, 150 pF | none |
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
 | uvlo | PMOS and NMOS diodes with a 1.1 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.5 uA |
@@ -182,7 +182,7 @@ The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml`
 
 ## Curves
 
-The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr benches through `signoff sim` on the schematic and draws them with homeward_rail/plots.py.
+The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr benches through `signoff sim` with the core extracted and draws them with homeward_rail/plots.py.
 
 ![Loop gain at tt](loop_gain.png)
 
