@@ -41,10 +41,7 @@ rload vout 0 1.2k
 rtop vout fbin 120k
 rbottom fbin 0 120k
 
-* Some runs at crossed corners left the first operating-point matrix singular, with NaN on every
-* node. A 1 TOhm shunt on each node, far below any conductance of the working circuit, gives every
-* node a DC path.
-.option rshunt=1e12
+.include shunt.inc
 
 .control
 save v(vin) v(ref) v(fbin) v(out) v(vout) v(out_swing) i(vpsense) i(vsense)

@@ -20,10 +20,7 @@ cdomain vout 0 {cdomain}
 iset 0 set pwl(0 {ilow} {tup} {ilow} {tup+tedge} {ihigh} {tdown} {ihigh} {tdown+tedge} {ilow})
 xload vout 0 set load_sink
 
-* Some runs at crossed corners left the first operating-point matrix singular, with NaN on every
-* node. A 1 TOhm shunt on each node, far below any conductance of the working circuit, gives every
-* node a DC path.
-.option rshunt=1e12
+.include shunt.inc
 
 .control
 save v(vout) v(pg) v(vin) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]

@@ -17,10 +17,7 @@ xdut vin 0 en vref vout pg homeward_rail
 cpg pg 0 50f
 rload vout 0 {1.2/iload}
 
-* Some runs at crossed corners left the first operating-point matrix singular, with NaN on every
-* node. A 1 TOhm shunt on each node, far below any conductance of the working circuit, gives every
-* node a DC path.
-.option rshunt=1e12
+.include shunt.inc
 
 .control
 op

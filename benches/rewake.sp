@@ -19,10 +19,7 @@ cpg pg 0 50f
 iset 0 set {iload}
 xload vout 0 set load_sink
 
-* Some runs at crossed corners left the first operating-point matrix singular, with NaN on every
-* node. A 1 TOhm shunt on each node, far below any conductance of the working circuit, gives every
-* node a DC path.
-.option rshunt=1e12
+.include shunt.inc
 
 .control
 save v(vout) v(pg) v(vin) v(en) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]

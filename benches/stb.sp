@@ -28,10 +28,7 @@ vinjection injection 0 dc 0 ac 1
 xbias_replica vin 0 en enb_replica pb_replica nb_replica bias
 xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
-* Some runs at crossed corners left the first operating-point matrix singular, with NaN on every
-* node. A 1 TOhm shunt on each node, far below any conductance of the working circuit, gives every
-* node a DC path.
-.option rshunt=1e12
+.include shunt.inc
 
 .control
 op

@@ -47,4 +47,4 @@ On the block alone with plain ngspice, an EN rise with VIN held 30 mV under the 
 
 ## Operating point with the crossed-corner sizes
 
-The failing runs above stopped in the first operating point with NaN on every node, the same failure that some crossed-corner runs of the stb, wakeup and ea benches had shown with the earlier lock-out. Every bench of the whole macro now carries a 1 TOhm shunt on each node (`.option rshunt=1e12`), which gives the nodes of the powered-down and lock-out paths a DC path and changes no working figure by a visible amount. With it, the stb bench at slow_cold converged in all 10 mismatch samples at 0 mA, and the dcreg bench at tt in all 20 samples, where sample 8 had failed without the shunt (`signoff sim signoff/homeward_rail.toml stb --corner slow_cold,tt --at iload=0 --at cdomain=0` and `... dcreg --corner tt`, extracted core). The leakage benches pd and uvlo carry no shunt, since it would add picoamperes a node to the currents they measure.
+The failing runs above stopped in the first operating point with NaN on every node, the same failure that some crossed-corner runs of the stb, wakeup and ea benches had shown with the earlier lock-out. Every bench of the whole macro now includes benches/shunt.inc, a 1 TOhm shunt on each node (`.option rshunt=1e12`), which gives the nodes of the powered-down and lock-out paths a DC path and changes no working figure by a visible amount. With it, the stb bench at slow_cold converged in all 10 mismatch samples at 0 mA, and the dcreg bench at tt in all 20 samples, where sample 8 had failed without the shunt (`signoff sim signoff/homeward_rail.toml stb --corner slow_cold,tt --at iload=0 --at cdomain=0` and `... dcreg --corner tt`, extracted core). The leakage benches pd and uvlo carry no shunt, since it would add picoamperes a node to the currents they measure.
