@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))))
 
-.PHONY: all function test pytest signoff sim plots crossings layout layout_plot clean
+.PHONY: all function test pytest signoff sim plots crossings layout layout_plot rules clean
 
 all: function
 
@@ -61,6 +61,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
 # The drawn cells side by side, from the GDS, for doc/
 layout_plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds doc/layout.png
+
+# LU.b and the wide-metal spacing measured on the drawn cells, as a table for the datasheet
+rules: layout
+	@$(KLAYOUT_PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
 clean:
 	rm -rf build spec

@@ -32,7 +32,7 @@ The project needs these on the machine:
 
 - `signoff`, the project's sign-off command. It runs every bench at every corner and holds each figure to the specification, and for the drawn cells it runs the kit's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/homeward_rail.toml ends with SIGNOFF OPEN, because the items in signoff/pending are not done yet.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Magic 8.3 with the kit's magicrc, which draws the core cells, and the klayout Python module of `$PYTHON_EXE`, which adds EXTBlock over the rppd bodies and draws the layout plot.
+- Magic 8.3 with the kit's magicrc, which draws the core cells, and the klayout Python module of `$PYTHON_EXE`, which adds EXTBlock over the rppd bodies, draws the layout plot and measures two of the kit's rules.
 - netgen and KLayout, which signoff runs for LVS and DRC.
 - Python 3 with numpy, scipy, matplotlib, pytest and spicelib, which `make` installs into `.venv` from requirements.txt. ngspice raw files are read with spicelib's reader.
 
@@ -49,14 +49,14 @@ make test    # pytest, then both signoff runs
 
 One whole `bash .ci/run` on a clean clone, both signoff runs included, took 772 s on eight cores (commit 4cafed0).
 
-While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. Neither runs in CI.
+While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. `make rules` prints a table of LU.b and the wide-metal spacing measured on each drawn cell's GDS by layout/rules.py, for the datasheet, while the kit's deck in signoff's DRC gives the verdict. None of the three runs in CI, though tests/test_rules.py checks the script on small layouts it writes.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, with core.spice and homeward_rail.spice above them |
-| layout/ | Magic Tcl for the five core cells, the EXTBlock step and the layout plot |
+| layout/ | Magic Tcl for the five core cells, the EXTBlock step, the layout plot and the rule measurements |
 | benches/ | ngspice decks, one a figure group |
 | homeward_rail/ | Python measurements: loop margins, undershoot, ringing, worst-case pick, raw-file reader, plots, crossed corners |
 | signoff/ | the macro's configuration, the locked limits it includes, the drawn cells' configuration core.toml, and the pending list |
