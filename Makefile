@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))))
 
-.PHONY: all function test pytest signoff sim plots crossings layout layout_plot rules clean
+.PHONY: all function test pytest signoff sim plots crossings records layout layout_plot rules clean
 
 all: function
 
@@ -19,7 +19,7 @@ $(VENV)/done: requirements.txt
 function: $(VENV)/done layout
 	signoff sim $(CONFIG) function --corner tt
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
