@@ -128,6 +128,20 @@ Areas and wiring are the figures of `signoff run signoff/core.toml` on the extra
 
 ![The five drawn core cells](layout.png)
 
+### Kit rules measured by our own script
+
+layout/rules.py measures two of the kit's rules on each drawn cell's GDS with the klayout module of `$PYTHON_EXE`, and `make rules` prints its table. LU.b is the largest distance from any part of an N+ area outside a well to a contacted substrate tie. The wide-metal figure is the least space beside a line wider than the rule's width over a parallel run above its length. The kit's deck in `signoff run signoff/core.toml` stays the verdict. The figures below come from `make rules` on the GDS that `make layout` draws at commit 707a8c6, the drawn layout itself.
+
+| Cell | LU.b, at most 20 um | Metal1 beside lines over 0.3 um, at least 0.22 um | Metal2 to 5 beside lines over 0.39 um, at least 0.24 um |
+|---|---|---|---|
+| bias | 7.92 um | 1.89 um | no wide line with a neighbour |
+| ea | 9.58 um | 0.94 um | 9.00 um on Metal5 |
+| buffer | no N+ area | 1.36 um | no wide line with a neighbour |
+| miller | no N+ area | 24.20 um | 1.70 um on Metal5 |
+| divider | no N+ area | 37.66 um | 1.60 um on Metal2 |
+
+No cell has a line wider than 10 um with a neighbour over a 10 um run, and none uses TopMetal2, so the 0.6 um and 5 um classes have nothing to measure. The buffer, miller and divider hold no NMOS, so they have no N+ area outside a well.
+
 ## Electrical characteristics
 
 The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot. The five core cells are simulated from their Magic extraction and uvlo, pass, bleed, cout and pgood from the schematic, which the Status column still calls the schematic. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet (signoff/pending).
