@@ -16,27 +16,27 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-function: $(VENV)/done layout
+function: $(VENV)/done layout build/model.osdi
 	signoff sim $(CONFIG) function --corner tt
 
 test: pytest signoff
 
-pytest: $(VENV)/done
+pytest: $(VENV)/done build/model.osdi
 	$(VENV)/bin/python -m pytest -q
 
 # Both configurations run even when the first fails, so one report never hides the other.
-signoff: $(VENV)/done layout
+signoff: $(VENV)/done layout build/model.osdi
 	status=0; \
 	signoff run $(CORE) || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
 # make sim BENCH=stb CORNER=tt
-sim: $(VENV)/done layout
+sim: $(VENV)/done layout build/model.osdi
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # Datasheet curves, from the extracted core at three corners
-plots: $(VENV)/done layout
+plots: $(VENV)/done layout build/model.osdi
 	signoff sim $(CONFIG) stb --corner tt --at cdomain=0
 	signoff sim $(CONFIG) loadstep --corner tt,slow_cold,fast_hot --at cdomain=0
 	signoff sim $(CONFIG) wakeup --corner tt,slow_cold,fast_hot --at cdomain=0
@@ -44,8 +44,14 @@ plots: $(VENV)/done layout
 	$(VENV)/bin/python -m homeward_rail.plots doc
 
 # Each block's shortest bench at crossed corners, outside CI, into doc/crossings.md
-crossings: $(VENV)/done layout
+crossings: $(VENV)/done layout build/model.osdi
 	$(VENV)/bin/python -m homeward_rail.crossings $(or $(WORKERS),8) doc/crossings.md
+
+# VERILOG-A MODEL
+# Every simulation loads it through [spice] osdi, so each target that simulates depends on it.
+build/model.osdi: model/homeward_rail.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # DRAWN CORE
 # Each cell is drawn in its own folder, since Magic leaves its generated subcells beside the script's output.

@@ -17,7 +17,7 @@ The circuit is the three-stage capless regulator: a PMOS-input folded-cascode er
 
 ## Results
 
-doc/datasheet.md holds the table of every row, from the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot, with the five core cells simulated from their Magic extraction. `signoff run signoff/core.toml` passes DRC, LVS and extraction for all five cells. Every row is met except the model's, which is not built yet (signoff/pending). doc/crossings.md holds the crossed corners, run outside CI.
+doc/datasheet.md holds the table of every row, from the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot, with the five core cells simulated from their Magic extraction. `signoff run signoff/core.toml` passes DRC, LVS and extraction for all five cells. Every row was met in that run except the model's, since the model came later. The model bench meets that row at all four corners in its own runs, whose figures are in the datasheet. doc/crossings.md holds the crossed corners, run outside CI.
 
 | Corner | Process | VIN | Temperature | rppd and MIM | Why |
 |---|---|---|---|---|---|
@@ -32,6 +32,7 @@ The project needs these on the machine:
 
 - `signoff`, the project's sign-off command. It runs every bench at every corner and holds each figure to the specification, and for the drawn cells it runs the kit's DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/homeward_rail.toml ends with SIGNOFF OPEN, because the items in signoff/pending are not done yet.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+- OpenVAF, which compiles model/homeward_rail.va into build/model.osdi. Every simulation loads it, so each make target that simulates builds it first.
 - Magic 8.3 with the kit's magicrc, which draws the core cells, and the klayout Python module of `$PYTHON_EXE`, which adds EXTBlock over the rppd bodies and draws the layout plot.
 - netgen and KLayout, which signoff runs for LVS and DRC.
 - Python 3 with numpy, scipy, matplotlib, pytest and spicelib, which `make` installs into `.venv` from requirements.txt. ngspice raw files are read with spicelib's reader.
@@ -56,13 +57,14 @@ While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one cor
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, with core.spice and homeward_rail.spice above them |
+| model/ | the Verilog-A model of the macro |
 | layout/ | Magic Tcl for the five core cells, the EXTBlock step and the layout plot |
 | benches/ | ngspice decks, one a figure group |
-| homeward_rail/ | Python measurements: loop margins, undershoot, ringing, worst-case pick, raw-file reader, plots, crossed corners |
+| homeward_rail/ | Python measurements: loop margins, undershoot, ringing, worst-case pick, raw-file reader, plots, crossed corners, and the model bench |
 | signoff/ | the macro's configuration, the locked limits it includes, the drawn cells' configuration core.toml, and the pending list |
 | tests/ | pytest, with tests/cases/ for inputs the project writes and tests/faults/ for planted faults |
 | doc/ | datasheet, design review table, design-failure notes and curves |
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the Verilog-A model, its row and its fault, the PSR stretch row at 1 MHz, and three cases at crossed corners outside CI.
+signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the model's planted fault, the PSR stretch row at 1 MHz, and three cases at crossed corners outside CI.

@@ -2,7 +2,7 @@
 
 Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2 for an always-on sensor domain. It regulates a 2.5 to 3.3 V input to 1.2 V for loads of 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and PG reports regulation, so firmware can duty-cycle the domain.
 
-Every figure in this document comes from ngspice 45 with the kit's corner models. The five core cells (bias, ea, buffer, miller, divider) are simulated from their Magic extraction and the other blocks from their schematic in ip/, unless a figure says schematic, and the Verilog-A model is not built yet. Unless a section names another run, the figures come from the whole `signoff run` of commit 4cafed0 whose table is under Electrical characteristics.
+Every figure in this document comes from ngspice 45 with the kit's corner models. The five core cells (bias, ea, buffer, miller, divider) are simulated from their Magic extraction and the other blocks from their schematic in ip/, unless a figure says schematic. Unless a section names another run, the figures come from the whole `signoff run` of commit 4cafed0 whose table is under Electrical characteristics.
 
 ## Design
 
@@ -130,7 +130,7 @@ Areas and wiring are the figures of `signoff run signoff/core.toml` on the extra
 
 ## Electrical characteristics
 
-The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot. The five core cells are simulated from their Magic extraction and uvlo, pass, bleed, cout and pgood from the schematic, which the Status column still calls the schematic. The rows of the specification come first, then the project's own rows. The model row is not measured, because the model is not built yet (signoff/pending).
+The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot. The five core cells are simulated from their Magic extraction and uvlo, pass, bleed, cout and pgood from the schematic, which the Status column still calls the schematic. The rows of the specification come first, then the project's own rows. The model row was not measured in that run, since the model came later, and its figures are under Verilog-A model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -179,6 +179,21 @@ The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml`
 | Loop phase margin at 0, 0.1, 1 and 10 mA with 100 pF of domain capacitance | at least 45 | 47.239 | deg | fast_hot cdomain=100p iload=0 | 47.239 | 97.268 | met on the schematic |
 | Undershoot, 0.1 to 10 mA in 1 us, with 100 pF of domain capacitance | at most 150 | 115.77 | mV | slow_hot cdomain=100p ihigh=10m ilow=0.1m tedge=1u | 88.472 | 115.77 | met on the schematic |
 | Wake-up at 1 mA with 100 pF of domain capacitance | at most 10 | 3.6942 | us | slow_cold cdomain=100p iload=1m | 1.6469 | 3.6942 | met on the schematic |
+
+## Verilog-A model
+
+model/homeward_rail.va models the whole macro for system simulation in continuous time. It holds the amplifier's transconductance with a tanh slew limit and two lags for its delay from VOUT, the Miller network, the buffer as a level shift with its pole, the pass current and gate charge as smooth functions of source-gate voltage, the output capacitance, bleed and divider, an enable state, PG as a hysteretic state and the input current. `make build/model.osdi` compiles it with OpenVAF. A deck loads it with `pre_osdi build/model.osdi` in a control block and places it as `N1 vin vss en vref vout pg name` with `.model name homeward_rail`. Its defaults are the fit at tt.
+
+The model bench (homeward_rail/model.py) fits every parameter at each corner from block simulations with the core cells extracted, writes them to its run folder as model_parameters.json and model_card.spice, and runs the 0.1 to 10 mA load step on the model and on the whole macro. The table comes from `signoff sim signoff/homeward_rail.toml model --corner CORNER`, one corner at a time, on the commit that adds the model. The transistor figures have the core cells extracted and the other blocks from their schematic.
+
+| Corner | Model undershoot | Transistor undershoot | Error | Model overshoot | Transistor overshoot | Model wake-up |
+|---|---|---|---|---|---|---|
+| tt | 87.87 mV | 88.65 mV | 0.88% | 117.6 mV | 117.3 mV | 2.65 us |
+| slow_hot | 111.51 mV | 111.07 mV | 0.40% | 150.8 mV | 149.7 mV | 3.66 us |
+| slow_cold | 83.37 mV | 84.91 mV | 1.81% | 118.6 mV | 118.7 mV | 4.36 us |
+| fast_hot | 94.08 mV | 93.69 mV | 0.41% | 118.5 mV | 116.9 mV | 1.83 us |
+
+The row model_undershoot holds the error to 20%. The model's wake-up is printed and judged by no row. The wakeup bench reads 2.37 us at tt on the transistors (`signoff sim signoff/homeward_rail.toml wakeup --corner tt` on the same commit), and 1.65 to 3.70 us over the corners in the table above, so the model wakes up to 0.7 us later. A corner takes 53 to 65 s with its two processes on two cores, and slow_cold, the slowest, took 97 s on one core.
 
 ## Curves
 
