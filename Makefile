@@ -47,6 +47,12 @@ plots: $(VENV)/done layout build/model.osdi
 crossings: $(VENV)/done layout build/model.osdi
 	$(VENV)/bin/python -m homeward_rail.crossings $(or $(WORKERS),8) doc/crossings.md
 
+# Long records on the model, outside CI: the model bench fits each corner, then the duty-cycle and
+# load-step records run on those fits into doc/records.md and two plots.
+records: $(VENV)/done layout build/model.osdi
+	signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_hot -j 4
+	$(VENV)/bin/python -m homeward_rail.records $(or $(WORKERS),4) doc
+
 # VERILOG-A MODEL
 # Every simulation loads it through [spice] osdi, so each target that simulates depends on it.
 build/model.osdi: model/homeward_rail.va

@@ -29,6 +29,7 @@ BURST_START = 5e-6
 BURST_LENGTH = 3e-6
 IDLE_LOAD = 0.1e-3
 BURST_LOAD = 10e-3
+BURST_EDGE = 1e-6
 
 # LOAD-STEP SWEEP
 STEP_HIGHS = ["1m", "2m", "5m", "10m"]
@@ -90,7 +91,7 @@ def deck(title, card, vin, enable, demand, analysis, raw):
         ".control",
         f"pre_osdi {OSDI}",
         analysis,
-        f"write {raw} v(vout) v(pg) i(vsup)",
+        f"write {raw} v(vout) v(pg) i(vsup) v(demand)",
         ".endc",
         ".end",
         "",
@@ -104,8 +105,8 @@ def duty_deck(card, vin):
         rise = PERIOD / 2 + cycle * PERIOD
         points += [(rise, 0), (rise + 10e-9, IDLE_LOAD)]
         start = rise + BURST_START
-        points += [(start, IDLE_LOAD), (start + 100e-9, BURST_LOAD)]
-        points += [(start + BURST_LENGTH, BURST_LOAD), (start + BURST_LENGTH + 100e-9, IDLE_LOAD)]
+        points += [(start, IDLE_LOAD), (start + BURST_EDGE, BURST_LOAD)]
+        points += [(start + BURST_LENGTH, BURST_LOAD), (start + BURST_LENGTH + BURST_EDGE, IDLE_LOAD)]
         fall = rise + AWAKE
         points += [(fall, IDLE_LOAD), (fall + 10e-9, 0)]
     demand = "pwl(" + " ".join(f"{time:.9g} {current:g}" for time, current in points) + ")"
@@ -148,22 +149,25 @@ def duty_figures(vectors, vin):
     time = np.real(vectors["time"])
     vout, pg = np.real(vectors["v(vout)"]), np.real(vectors["v(pg)"])
     supply = -np.real(vectors["i(vsup)"])
+    load = np.real(vectors["v(demand)"]) * np.tanh(np.maximum(vout, 0) / 0.1)
     cycles = []
     for cycle in range(CYCLES):
         start = cycle * PERIOD
         rise = start + PERIOD / 2
         burst = rise + BURST_START
-        _, during = window(time, vout, burst, burst + BURST_LENGTH + 1e-6)
+        _, during = window(time, vout, burst, burst + BURST_LENGTH + BURST_EDGE)
         awake_time, awake_vout = window(time, vout, rise, rise + AWAKE)
         cycles.append({
             "cycle": cycle + 1,
             "current_ua": mean(time, supply, start, start + PERIOD) * 1e6,
+            "overhead_ua": mean(time, supply - load, start, start + PERIOD) * 1e6,
             "pg_before_burst": bool(np.interp(burst, time, pg) > vin / 2),
             "lowest_in_burst_v": float(during.min()),
             "highest_awake_v": float(awake_vout.max()),
         })
     run_average = mean(time, supply, 0, CYCLES * PERIOD) * 1e6
-    return cycles, run_average
+    run_overhead = mean(time, supply - load, 0, CYCLES * PERIOD) * 1e6
+    return cycles, run_average, run_overhead
 
 
 def step_figures(vectors, edge):
@@ -185,9 +189,9 @@ def duty_record(corner, settings):
     folder = FOLDER / corner / "duty"
     try:
         simulate(folder, duty_deck(fitted_card(corner), settings["vdd"]))
-        vectors = read(folder / "duty.raw", ["time", "v(vout)", "v(pg)", "i(vsup)"])
-        cycles, run_average = duty_figures(vectors, settings["vdd"])
-        return {"corner": corner, "cycles": cycles, "average_ua": run_average, "vectors": vectors}
+        vectors = read(folder / "duty.raw", ["time", "v(vout)", "v(pg)", "i(vsup)", "v(demand)"])
+        cycles, run_average, run_overhead = duty_figures(vectors, settings["vdd"])
+        return {"corner": corner, "cycles": cycles, "average_ua": run_average, "overhead_ua": run_overhead, "vectors": vectors}
     except Exception as error:
         return {"corner": corner, "failed": str(error)}
 
@@ -214,18 +218,18 @@ def commit():
 
 def duty_table(duty):
     lines = [
-        "| Corner | Average input current over the run (uA) | Least and greatest a cycle (uA) | Cycles with PG high at the burst | Lowest VOUT in a burst (V) | Highest VOUT awake (V) |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Average input current over the run (uA) | Least and greatest a cycle (uA) | Macro's own share (uA) | Cycles with PG high at the burst | Lowest VOUT in a burst (V) | Highest VOUT awake (V) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for record in duty:
         if "failed" in record:
-            lines.append(f"| {record['corner']} | failed: {record['failed']} | | | | |")
+            lines.append(f"| {record['corner']} | failed: {record['failed']} | | | | | |")
             continue
         cycles = record["cycles"]
         currents = [cycle["current_ua"] for cycle in cycles]
         held = sum(cycle["pg_before_burst"] for cycle in cycles)
         lines.append(
-            f"| {record['corner']} | {record['average_ua']:.3f} | {min(currents):.3f} to {max(currents):.3f} | "
+            f"| {record['corner']} | {record['average_ua']:.3f} | {min(currents):.3f} to {max(currents):.3f} | {record['overhead_ua']:.3f} | "
             f"{held} of {len(cycles)} | {min(cycle['lowest_in_burst_v'] for cycle in cycles):.4f} | "
             f"{max(cycle['highest_awake_v'] for cycle in cycles):.4f} |"
         )
@@ -319,7 +323,8 @@ def main():
         "",
         f"Each of {CYCLES} cycles of {PERIOD * 1e3:g} ms raises EN for {AWAKE * 1e6:g} us. The domain draws "
         f"{IDLE_LOAD * 1e3:g} mA while EN is high, and a burst of {BURST_LOAD * 1e3:g} mA for {BURST_LENGTH * 1e6:g} us "
-        f"starts {BURST_START * 1e6:g} us after EN rises. The input current includes the load.",
+        f"starts {BURST_START * 1e6:g} us after EN rises, with {BURST_EDGE * 1e6:g} us edges. The input current includes the load, "
+        "and the macro's own share is the input current less the load current.",
         "",
         *duty_table(duty),
         "",
