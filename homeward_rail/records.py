@@ -70,13 +70,28 @@ def fitted_card(corner):
     return card
 
 
+def fit_setup(corner, folder):
+    """Copy the fit's corner header and ngspice start-up file, so a record runs at the fit's models and temperature."""
+    for name in ["header.spice", ".spiceinit"]:
+        source = FITS / corner / name
+        if not source.is_file():
+            raise RecordError(f"{source} is missing: the model bench did not fit corner {corner}")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(source.read_text())
+
+
 # DECKS
-# The load is a bench source whose current fades below 0.1 V, so VOUT is never driven below
-# VSS in power-down, as the transistor benches' NMOS mirror does.
+# The load is the transistor benches' NMOS mirror (benches/fixture.inc), so a record's step matches
+# theirs and the load collapses near 0 V in power-down.
+FIXTURE = ROOT / "benches" / "fixture.inc"
+LOAD_CURRENT = "@n.xload.xoutput.nsg13_hv_nmos[ids]"
+
 
 def deck(title, card, vin, enable, demand, analysis, raw):
     return "\n".join([
         f"* {title}",
+        ".include header.spice",
+        f".include {FIXTURE}",
         card.strip(),
         f"vsup supply 0 {vin}",
         "rsup supply vin 0.5",
@@ -86,12 +101,14 @@ def deck(title, card, vin, enable, demand, analysis, raw):
         "rref reference vref 1k",
         "ndut vin 0 en vref vout pg homeward_rail_fitted",
         "cpg pg 0 50f",
-        f"vdemand demand 0 {demand}",
-        "bload vout 0 i = v(demand) * tanh(max(v(vout), 0) / 0.1)",
+        f"iset 0 set {demand}",
+        "xload vout 0 set load_sink",
         ".control",
         f"pre_osdi {OSDI}",
+        f"save v(vout) v(pg) i(vsup) {LOAD_CURRENT}",
         analysis,
-        f"write {raw} v(vout) v(pg) i(vsup) v(demand)",
+        f"let load = {LOAD_CURRENT}",
+        f"write {raw} v(vout) v(pg) i(vsup) load",
         ".endc",
         ".end",
         "",
@@ -149,7 +166,7 @@ def duty_figures(vectors, vin):
     time = np.real(vectors["time"])
     vout, pg = np.real(vectors["v(vout)"]), np.real(vectors["v(pg)"])
     supply = -np.real(vectors["i(vsup)"])
-    load = np.real(vectors["v(demand)"]) * np.tanh(np.maximum(vout, 0) / 0.1)
+    load = np.abs(np.real(vectors["load"]))
     cycles = []
     for cycle in range(CYCLES):
         start = cycle * PERIOD
@@ -188,8 +205,9 @@ def step_figures(vectors, edge):
 def duty_record(corner, settings):
     folder = FOLDER / corner / "duty"
     try:
+        fit_setup(corner, folder)
         simulate(folder, duty_deck(fitted_card(corner), settings["vdd"]))
-        vectors = read(folder / "duty.raw", ["time", "v(vout)", "v(pg)", "i(vsup)", "v(demand)"])
+        vectors = read(folder / "duty.raw", ["time", "v(vout)", "v(pg)", "i(vsup)", "load"])
         cycles, run_average, run_overhead = duty_figures(vectors, settings["vdd"])
         return {"corner": corner, "cycles": cycles, "average_ua": run_average, "overhead_ua": run_overhead, "vectors": vectors}
     except Exception as error:
@@ -199,6 +217,7 @@ def duty_record(corner, settings):
 def step_record(corner, settings, high, edge):
     folder = FOLDER / corner / f"step_{high}_{edge}"
     try:
+        fit_setup(corner, folder)
         simulate(folder, step_deck(fitted_card(corner), settings["vdd"], number(high), number(edge)))
         vectors = read(folder / "step.raw", ["time", "v(vout)"])
         return {"corner": corner, "high": high, "edge": edge, **step_figures(vectors, number(edge)), "vectors": vectors}
@@ -323,8 +342,8 @@ def main():
         "",
         f"Each of {CYCLES} cycles of {PERIOD * 1e3:g} ms raises EN for {AWAKE * 1e6:g} us. The domain draws "
         f"{IDLE_LOAD * 1e3:g} mA while EN is high, and a burst of {BURST_LOAD * 1e3:g} mA for {BURST_LENGTH * 1e6:g} us "
-        f"starts {BURST_START * 1e6:g} us after EN rises, with {BURST_EDGE * 1e6:g} us edges. The input current includes the load, "
-        "and the macro's own share is the input current less the load current.",
+        f"starts {BURST_START * 1e6:g} us after EN rises, with {BURST_EDGE * 1e6:g} us edges. The load is the NMOS mirror of the "
+        "transistor benches. The input current includes the load, and the macro's own share is the input current less the mirror's current.",
         "",
         *duty_table(duty),
         "",
