@@ -166,7 +166,7 @@ def duty_figures(vectors, vin):
     time = np.real(vectors["time"])
     vout, pg = np.real(vectors["v(vout)"]), np.real(vectors["v(pg)"])
     supply = -np.real(vectors["i(vsup)"])
-    load = np.abs(np.real(vectors["load"]))
+    load = np.abs(np.real(vectors["i(load)"]))
     cycles = []
     for cycle in range(CYCLES):
         start = cycle * PERIOD
@@ -207,7 +207,7 @@ def duty_record(corner, settings):
     try:
         fit_setup(corner, folder)
         simulate(folder, duty_deck(fitted_card(corner), settings["vdd"]))
-        vectors = read(folder / "duty.raw", ["time", "v(vout)", "v(pg)", "i(vsup)", "load"])
+        vectors = read(folder / "duty.raw", ["time", "v(vout)", "v(pg)", "i(vsup)", "i(load)"])
         cycles, run_average, run_overhead = duty_figures(vectors, settings["vdd"])
         return {"corner": corner, "cycles": cycles, "average_ua": run_average, "overhead_ua": run_overhead, "vectors": vectors}
     except Exception as error:

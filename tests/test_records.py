@@ -22,7 +22,7 @@ def duty_waveform(awake_current, vin=3.0):
     pg = np.where(awake, vin, 0.0)
     demand = np.where(awake, records.IDLE_LOAD, 0.0)
     supply = np.where(awake, awake_current, 0.0)
-    return {"time": time, "v(vout)": vout, "v(pg)": pg, "i(vsup)": -supply, "load": demand}
+    return {"time": time, "v(vout)": vout, "v(pg)": pg, "i(vsup)": -supply, "i(load)": demand}
 
 
 # LOAD STEP
