@@ -66,9 +66,11 @@ set gain_value = $&gain
 * reads the loaded gain. The highest out where that gain is still 60 dB sets the headroom.
 * Where out never reaches VIN - 0.4 V, no out level near VIN has the gain, and the headroom reads
 * all of VIN. The measure keeps its 1 V start value when it finds no crossing.
-dc vdifference -40m 40m 100u
+* The coarse sweep starts with out at VIN and the pass device off, since one mismatch sample at a
+* crossed corner found no operating point with out at its low rail.
+dc vdifference 40m -40m -100u
 let difference_at_target = 1
-meas dc difference_at_target when v(out_swing)=$target_value rise=1
+meas dc difference_at_target when v(out_swing)=$target_value fall=1
 set headroom_value = $vin_value
 if difference_at_target lt 0.5
   let fine_start = difference_at_target - 4m

@@ -30,6 +30,10 @@ xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
 .include shunt.inc
 
+* The nodeset starts the first operating point at regulation. Without it one mismatch sample at a
+* crossed corner failed every gmin and source step with no load.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6
+
 .control
 op
 let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6

@@ -43,14 +43,16 @@ Two commands do all the set-up:
 
 ```
 make         # the function bench at tt, printing its figures
-make test    # pytest, then both signoff runs
+make test    # pytest, the kit-rule table, then both signoff runs
 ```
 
 `make test` draws the core first (`make layout` writes build/gds/CELL.gds), then runs `signoff run signoff/core.toml`, which judges the five drawn cells, and `signoff run signoff/homeward_rail.toml`, which runs every bench of the macro with the drawn cells taken from their extraction.
 
 One whole `bash .ci/run` on a clean clone, both signoff runs included, took 772 s on eight cores (commit 4cafed0).
 
-While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. `make rules` prints a table of LU.b and the wide-metal spacing measured on each drawn cell's GDS by layout/rules.py, for the datasheet, while the kit's deck in signoff's DRC gives the verdict. None of the three runs in CI, though tests/test_rules.py checks the script on small layouts it writes.
+While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. `make records` fits the Verilog-A model at every corner and runs the duty-cycle and load-step sweeps on it into doc/records.md, doc/duty_cycle.png and doc/load_step_sweep.png. None of these runs in CI.
+
+`make rules` prints a table of LU.b and the wide-metal spacing measured on each drawn cell's GDS by layout/rules.py, for the datasheet, while the kit's deck in signoff's DRC gives the verdict. `make test` prints it, and tests/test_rules.py checks the script on small layouts it writes.
 
 ## Layout of the project
 
@@ -60,11 +62,11 @@ While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one cor
 | model/ | the Verilog-A model of the macro |
 | layout/ | Magic Tcl for the five core cells, the EXTBlock step, the layout plot and the rule measurements |
 | benches/ | ngspice decks, one a figure group |
-| homeward_rail/ | Python measurements: loop margins, undershoot, ringing, worst-case pick, raw-file reader, plots, crossed corners, and the model bench |
+| homeward_rail/ | Python measurements: loop margins, undershoot, ringing, worst-case pick, raw-file reader, plots, crossed corners, the model bench and the long records |
 | signoff/ | the macro's configuration, the locked limits it includes, the drawn cells' configuration core.toml, and the pending list |
 | tests/ | pytest, with tests/cases/ for inputs the project writes and tests/faults/ for planted faults |
 | doc/ | datasheet, design review table, design-failure notes and curves |
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the model's planted fault, the PSR stretch row at 1 MHz, and three cases at crossed corners outside CI.
+signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the PSR stretch row at 1 MHz and three cases at crossed corners outside CI.

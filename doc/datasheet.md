@@ -19,7 +19,7 @@ The loop is the published three-stage capless regulator. A PMOS-input folded-cas
   EN, VIN ── uvlo ── ena (enable of every other block)
 ```
 
-We changed four things from the 130 nm, 2.7 V, 50 mA original that the reference notes describe:
+We changed five things from the 130 nm, 2.7 V, 50 mA original that the reference notes describe:
 
 - Every device is sg13_hv, because the input reaches 3.3 V.
 - The load is 10 mA and the on-chip output capacitance 150 pF, scaled to this domain. The pass device and the bleed shrink with the load, and the output pole at zero load sits near 1 MHz.
@@ -208,6 +208,24 @@ The model bench (homeward_rail/model.py) fits every parameter at each corner fro
 | fast_hot | 94.08 mV | 93.69 mV | 0.41% | 118.5 mV | 116.9 mV | 1.83 us |
 
 The row model_undershoot holds the error to 20%. The model's wake-up is printed and judged by no row. The wakeup bench reads 2.37 us at tt on the transistors (`signoff sim signoff/homeward_rail.toml wakeup --corner tt` on the same commit), and 1.65 to 3.70 us over the corners in the table above, so the model wakes up to 0.7 us later. A corner takes 53 to 65 s with its two processes on two cores, and slow_cold, the slowest, took 97 s on one core.
+
+## Long records on the model
+
+`make records` fits the model at the four corners with the model bench, then runs two records on those fits that are too long for CI (homeward_rail/records.py). Both use the transistor benches' NMOS load mirror and the fit's corner models and temperature. doc/records.md holds their full tables and names the commit of the run. Every figure in this section comes from the model.
+
+In the duty-cycle record, each of 100 cycles of 1 ms raises EN for 10 us. The domain draws 0.1 mA while awake, with a 10 mA sensor burst of 3 us and 1 us edges starting 5 us after EN rises, and EN then falls. PG was high at the start of every burst at every corner.
+
+| Corner | Average input current (uA) | Macro's own share (uA) | Lowest VOUT in a burst (V) | Highest VOUT awake (V) |
+|---|---|---|---|---|
+DUTY_ROWS
+
+The macro's own share is the input current less the load's, so at 1% duty it adds about 1 uA to what the domain itself draws.
+
+The load-step sweep steps the load from 0.1 mA to 1, 2, 5 and 10 mA and back, with edges of 100 ns to 10 us, at every corner. The specification's step has 1 us edges, and there the model reads SWEEP_1US. Slower edges stay well inside 150 mV. With 300 ns edges the 10 mA step exceeds 150 mV at every corner and the 5 mA step at slow_hot, and with 100 ns edges every step of 5 mA or more does.
+
+![Duty-cycle record on the model](duty_cycle.png)
+
+![Load-step sweep on the model](load_step_sweep.png)
 
 ## Curves
 
