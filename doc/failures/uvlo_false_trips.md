@@ -45,6 +45,10 @@ The uvlo bench now meets every threshold, current and EN-fall row at the four co
 
 On the block alone with plain ngspice, an EN rise with VIN held 30 mV under the rising threshold left ena low at tt, slow_cold, slow_hot, fast_hot, slow_low_rc and fast_cold_high_rc, with detect no lower than 1.47 V. Ramps from 0 V with EN tied to VIN, in 30 ns and 10 us to 2.0 V at fast_hot and to 1.85 V at fast_cold_high_rc, and in 30 ns to 2.05 V at tt and slow_cold, never raised ena. We ran these ramps with the inverter PMOS at 2 um, and repeated the 30 ns ramp at fast_hot and the 10 us ramp at fast_cold_high_rc at 6 um.
 
+## 150 kOhm degeneration with the node shunt
+
+Once every bench had the node shunt and the stability bench started its operating point at regulation, we tried the 150 kOhm degeneration again, in a scratch copy. The EN rise at slow_low_rc fell to 0.273 us, and at fast_cold_high_rc the rising threshold held at 1.924 V and the falling threshold at 1.809 V (mean and 3 sigma of 20 samples, schematic, `signoff sim build/crossings/crossings.toml uvlo --corner slow_low_rc,fast_cold_high_rc`). The stb bench at slow_cold and 0 mA then found no operating point in mismatch sample 1 (`signoff sim signoff/homeward_rail.toml stb --corner slow_cold --at iload=0 --at cdomain=0 --samples 10`). ngspice's transient fallback returned VOUT at VIN, and the loop measure refused it as positive feedback. Nodesets on VOUT, fb, fbin, ena and the pass gate did not help, so we kept 300 kOhm. This is the third recorded attempt at the EN-rise delay at slow_low_rc, after the first lock-out (0.474 us) and the raised string with the doubled comparator current (0.346 us).
+
 ## Operating point with the crossed-corner sizes
 
 The failing runs above stopped in the first operating point with NaN on every node, the same failure that some crossed-corner runs of the stb, wakeup and ea benches had shown with the earlier lock-out. Every bench of the whole macro now includes benches/shunt.inc, a 1 TOhm shunt on each node (`.option rshunt=1e12`), which gives the nodes of the powered-down and lock-out paths a DC path and changes no working figure by a visible amount. With it, the stb bench at slow_cold converged in all 10 mismatch samples at 0 mA, and the dcreg bench at tt in all 20 samples, where sample 8 had failed without the shunt (`signoff sim signoff/homeward_rail.toml stb --corner slow_cold,tt --at iload=0 --at cdomain=0` and `... dcreg --corner tt`, extracted core). The leakage benches pd and uvlo carry no shunt, since it would add picoamperes a node to the currents they measure.
