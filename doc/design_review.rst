@@ -53,8 +53,10 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - serious
      - PG compares the 14/26 tap while low and the 16/26 tap while high, so it rises near 93.7% of 1.2 V
        and falls near 0.97 V.
-     - Rows pg_rise_threshold, pg_fall_threshold and loadstep_pg_held. Met at every corner. The wake-up
-       case whose load step starts at the PG edge is not built yet.
+     - Rows pg_rise_threshold, pg_fall_threshold and loadstep_pg_held, and rows wakestep_pg_held and
+       wakestep_vout_after_pg, whose 0.1 to 10 mA step in 1 us starts at the PG rising edge after
+       wake-up (benches/wakestep.sp). All met at every corner in the CI run of commit f62bb93, with VOUT
+       no lower than 1.088 V once PG is high, at slow_hot.
    * - R6
      - The bias guard blocks every bench that starts in power-down.
      - minor
@@ -90,14 +92,14 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - CI time is dominated by the mismatch rows.
      - minor
      - dcreg takes an operating point and a DC sweep; the planted fault aims at the short vout_low row.
-     - The time of a whole CI run on eight cores is in the README.
+     - The time of a whole CI run on eight cores is in the README. No run on two cores was made.
    * - D1
      - VOUT had no limit on the powered domain's own capacitance. With 500 pF more on VOUT at 0 mA the
        margin falls to 30.5 deg at fast_hot.
      - serious
      - The port table allows at most 100 pF of domain capacitance on VOUT.
      - Rows phase_margin_domain, undershoot_domain and wakeup_domain at 100 pF. Met at every corner,
-       lowest margin 47.2 deg at fast_hot in the CI run of commit 4cafed0.
+       lowest margin 47.2 deg at fast_hot in the CI run of commit f62bb93.
    * - B1
      - The amplifier swing row could not fail: out sat at VIN in open-loop saturation, and a copy with
        the PMOS loads in triode still met it.
@@ -106,7 +108,7 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
        difference is still 60 dB. The loads went to 32/2 um and the cascodes to 40/1 um so the stage
        keeps its gain near VIN (doc/failures/ea_load_headroom.md).
      - Row ea_headroom at every corner, and the planted fault ea_cascode_bias_triode.patch, which the
-       row must catch. Met on the extracted core, worst 0.356 V at fast_hot in the CI run of commit 4cafed0, and the fault fails the row there.
+       row must catch. Met on the extracted core, worst 0.356 V at fast_hot in the CI run of commit f62bb93, and the fault fails the row there.
    * - B2
      - PG goes high with VOUT near 0 V while VIN ramps with EN tied to VIN; VOUT then overshoots to
        1.27 V.
@@ -115,7 +117,7 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
        (doc/failures/pgood_power_on.md). Its PMOS mirror is degenerated so that the macro's operating
        point converges (doc/failures/uvlo_false_trips.md).
      - Rows poweron_single_pg_edge, poweron_pg_honest, poweron_vout_peak and poweron_regulate, 10 and
-       200 us ramps at every corner. All met at every corner in the CI run of commit 4cafed0. The highest VOUT is 1.213 V at fast_hot with the 10 us ramp, after the amplifier's line feed-forward (doc/failures/line_ramp_tracking.md).
+       200 us ramps at every corner. All met at every corner in the CI run of commit f62bb93. The highest VOUT is 1.213 V at fast_hot with the 10 us ramp, after the amplifier's line feed-forward (doc/failures/line_ramp_tracking.md).
    * - B3
      - ring_decay returned 0 when it found fewer than two swings, so a sustained oscillation passed.
      - serious
@@ -123,7 +125,7 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
        tail still moves, and raises when the output neither rings nor settles.
      - pytest cases of sustained 40 mV at 0.8 and 1.5 MHz, a ring with a damping ratio of 0.05 at
        2 MHz, a flat output and an unsettled recovery, all failing, and two damped rings that pass.
-       Row full_load_ring. Met at every corner in the CI run of commit 4cafed0.
+       Row full_load_ring. Met at every corner in the CI run of commit f62bb93.
    * - B4
      - loop.margins read 269.5 deg for a positive-feedback loop.
      - serious as a measurement
@@ -142,26 +144,26 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - The bench carries the macro's own devices on pb and nb and 100 fF of wire each.
        The corrected bench showed 22.7% overshoot at a crossed corner, so the start-up kick is now faded by a diode replica and a boost is released at the working point (doc/failures/bias_kick_overshoot.md).
      - Row bias_startup, its mismatch row bias_startup_mismatch (20 samples at every corner) and
-       row bias_overshoot (at most 25%). All met in the CI run of commit 4cafed0, with start-up at most 1.79 us, 2.24 us over mismatch, and no overshoot.
+       row bias_overshoot (at most 25%). All met in the CI run of commit f62bb93, with start-up at most 1.79 us, 2.24 us over mismatch, and no overshoot.
    * - B7
      - The core and pgood had no estimated wire loads.
      - minor, serious after extraction
      - The drawn core brings its extracted wiring into every bench. pgood keeps its estimate in its
        file.
-     - Every row runs on the extracted core. The pgood estimate comes with the lock-out change and is
-       open with it.
+     - Every row runs on the extracted core. pgood and uvlo carry their wire estimates in their files
+       (the PG pin, the replica gate spur, the tap and VREF lines, ena and each internal node).
    * - B8
      - The quiescent bench read device names that an extracted core renumbers.
      - minor
      - iq rests on the supply current, VOUT and the schematic bleed. The shares moved to the iq_shares
        bench, which runs on the schematic only.
-     - Row quiescent on the extracted core. 96.9 uA at tt in the CI run of commit 4cafed0.
+     - Row quiescent on the extracted core. 96.9 uA at tt in the CI run of commit f62bb93.
    * - B9
      - Load-release overshoot had no row, and read 164 mV at slow_hot.
      - minor
      - Cc went from 4.0 to 3.2 pF and the bleed from 30 to 40 uA, the third of three recorded
        attempts (doc/failures/load_release_overshoot.md).
-     - Row loadstep_overshoot at every corner. Met with 0.34 mV to spare, 149.66 mV at slow_hot in the CI run of commit 4cafed0.
+     - Row loadstep_overshoot at every corner. Met with 0.34 mV to spare, 149.66 mV at slow_hot in the CI run of commit f62bb93.
    * - B10
      - Quiescent current at fast_hot exceeds 100 uA.
      - minor
@@ -172,32 +174,32 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - Phase margin falls below 45 deg between 100 and 200 pF of domain capacitance.
      - minor
      - None required, since the port table allows 100 pF. The datasheet states it.
-     - Rows phase_margin_domain, undershoot_domain and wakeup_domain at 100 pF. Met, lowest margin 47.2 deg at fast_hot in the CI run of commit 4cafed0.
+     - Rows phase_margin_domain, undershoot_domain and wakeup_domain at 100 pF. Met, lowest margin 47.2 deg at fast_hot in the CI run of commit f62bb93.
    * - U1
      - A 2.20 to 2.40 V window cannot be held without a reference.
      - serious
      - The rising threshold may lie anywhere from 1.90 to 2.45 V. The trip is two diode drops plus the
        string current times its resistance, set where a density step matches the drop across the
        bottom resistor, so temperature cancels to first order.
-     - Rows uvlo_rise, uvlo_fall_floor and uvlo_hysteresis, 20 samples at every corner. Met at every corner in the CI run of commit 4cafed0, with rising thresholds up to 2.399 V at slow_hot, falling thresholds down to 1.966 V at fast_hot and hysteresis down to 0.120 V at slow_cold. At the crossed corners the lowest rising threshold is 1.933 V (doc/crossings.md).
+     - Rows uvlo_rise, uvlo_fall_floor and uvlo_hysteresis, 20 samples at every corner. Met at every corner in the CI run of commit f62bb93, with rising thresholds up to 2.399 V at slow_hot, falling thresholds down to 1.966 V at fast_hot and hysteresis down to 0.120 V at slow_cold. At the crossed corners the lowest rising threshold is 1.933 V (doc/crossings.md).
    * - U2
      - A lagging VREF defeats the lock-out and PG.
      - serious
      - The lock-out uses no VREF, and the datasheet states that VREF must be valid before VIN reaches
        1.90 V where EN is tied to VIN.
-     - The poweron bench ramps VREF with VIN, valid from VIN = 1.5 V. The poweron rows hold at every corner in the CI run of commit 4cafed0, and the datasheet's pin section states the VREF condition.
+     - The poweron bench ramps VREF with VIN, valid from VIN = 1.5 V. The poweron rows hold at every corner in the CI run of commit f62bb93, and the datasheet's pin section states the VREF condition.
    * - U3
      - The lock-out's own figures had no bench and its falling side was never run.
      - serious
      - A uvlo bench with the real enable gate load, VIN up and down, EN pulses and a DC start-up
        check, and a falling ramp in the poweron bench.
      - Rows uvlo_rise, uvlo_fall_floor, uvlo_hysteresis, uvlo_off_current, uvlo_fall_delay and
-       uvlo_rise_delay. Met at every corner in the CI run of commit 4cafed0. At the crossed corner slow_low_rc uvlo_rise_delay reads 0.346 us (signoff/pending).
+       uvlo_rise_delay. Met at every corner in the CI run of commit f62bb93. At the crossed corner slow_low_rc uvlo_rise_delay reads 0.346 us (signoff/pending).
    * - U4
      - The 0.3 us allowance read for both EN edges.
      - minor
      - EN falling drives ena low through the output gate alone.
-     - Rows uvlo_fall_delay (20 ns) and uvlo_rise_delay (0.3 us at the corner's supply). Met in the CI run of commit 4cafed0, EN fall to ena at most 6.6 ns and EN rise at most 0.196 us at slow_cold.
+     - Rows uvlo_fall_delay (20 ns) and uvlo_rise_delay (0.3 us at the corner's supply). Met in the CI run of commit f62bb93, EN fall to ena at most 6.6 ns and EN rise at most 0.196 us at slow_cold.
    * - U5
      - slow_hot is not the corner of least bias current.
      - minor

@@ -17,7 +17,19 @@ The circuit is the three-stage capless regulator: a PMOS-input folded-cascode er
 
 ## Results
 
-doc/datasheet.md holds the table of every row, from the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot, with the five core cells simulated from their Magic extraction. `signoff run signoff/core.toml` passes DRC, LVS and extraction for all five cells. Every row was met in that run except the model's, since the model came later. The model bench meets that row at all four corners in its own runs, whose figures are in the datasheet. doc/crossings.md holds the crossed corners, run outside CI.
+doc/datasheet.md holds the table of every row, from the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit f62bb93, at tt, slow_cold, slow_hot and fast_hot, with the five core cells simulated from their Magic extraction. That run ended SIGNOFF PASS, and `signoff run signoff/core.toml` passed DRC, LVS and extraction for all five cells. The Verilog-A model, fitted at each corner, matches the transistors' load-step undershoot within 1.9%. The three planted faults fail their rows. doc/crossings.md holds the crossed corners and doc/records.md the long records on the model, both run outside CI.
+
+| Figure | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 111.07 mV | slow_hot | extracted core |
+| Load-release overshoot | at most 150 mV | 149.66 mV | slow_hot | extracted core |
+| Phase margin with 100 pF of domain capacitance | at least 45 deg | 47.2 deg | fast_hot | extracted core |
+| Wake-up to VOUT within 2% with PG high, 1 mA | at most 10 us | 3.70 us | slow_cold | extracted core |
+| Quiescent current at zero load | at most 100 uA | 96.9 uA | tt | extracted core |
+| Power-down input current at 3.3 V, 85 C | at most 1 uA | 0.075 uA | fast_hot | extracted core |
+| PSR at 1 kHz, 10 mA | at most -36 dB | -67.7 dB | slow_hot | extracted core |
+| Model against transistors, undershoot | at most 20% | 1.81% | slow_cold | model |
+| Average input current at 1% duty, macro's own share | none | 1.37 uA | fast_hot | model, make records |
 
 | Corner | Process | VIN | Temperature | rppd and MIM | Why |
 |---|---|---|---|---|---|
@@ -48,7 +60,7 @@ make test    # pytest, the kit-rule table, then both signoff runs
 
 `make test` draws the core first (`make layout` writes build/gds/CELL.gds), then runs `signoff run signoff/core.toml`, which judges the five drawn cells, and `signoff run signoff/homeward_rail.toml`, which runs every bench of the macro with the drawn cells taken from their extraction.
 
-One whole `bash .ci/run` on a clean clone, both signoff runs included, took 772 s on eight cores (commit 4cafed0).
+One whole `bash .ci/run` on a clean clone, both signoff runs included, took 1238 s on eight cores (commit f62bb93), while `make crossings` ran beside it on four workers.
 
 While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one corner, and `make plots` redraws the datasheet curves in doc/ at every corner. `make layout_plot` redraws doc/layout.png from the GDS, and `make crossings` runs each block's shortest bench at crossed corners into doc/crossings.md. `make records` fits the Verilog-A model at every corner and runs the duty-cycle and load-step sweeps on it into doc/records.md, doc/duty_cycle.png and doc/load_step_sweep.png. None of these runs in CI.
 

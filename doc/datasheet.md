@@ -2,7 +2,7 @@
 
 Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2 for an always-on sensor domain. It regulates a 2.5 to 3.3 V input to 1.2 V for loads of 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and PG reports regulation, so firmware can duty-cycle the domain.
 
-Every figure in this document comes from ngspice 45 with the kit's corner models. The five core cells (bias, ea, buffer, miller, divider) are simulated from their Magic extraction and the other blocks from their schematic in ip/, unless a figure says schematic. Unless a section names another run, the figures come from the whole `signoff run` of commit 4cafed0 whose table is under Electrical characteristics.
+Every figure in this document comes from ngspice 45 with the kit's corner models, and each says whether it comes from the Verilog-A model, the schematic or the extracted layout. In every transistor figure the five core cells (bias, ea, buffer, miller, divider) are simulated from their Magic extraction and the other blocks from their schematic in ip/, unless the figure says schematic alone. Unless a section names another run, the figures come from the whole `signoff run` of commit f62bb93 whose table is under Electrical characteristics.
 
 ## Design
 
@@ -73,7 +73,7 @@ PG rises when VOUT passes about 93.7% of 1.2 V, measured on the 14/26 tap, and f
 
 With EN low, pb is pulled to VIN and nb to VSS, so every current source is off. The amplifier output and the pass gate are pulled to VIN, VOUT falls to 0 V through the divider and the load, and PG is low. The input current is then leakage, at most 74 nA at fast_hot.
 
-When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output down until the pass conducts, and VOUT ramps at the slew rate set by Cc. PG is held low until a replica of the pass device conducts about 10 uA, then follows its comparator. VOUT is within 2% with PG high 1.6 to 3.7 us after EN rises at 1 mA.
+When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output down until the pass conducts, and VOUT ramps at the slew rate set by Cc. PG is held low until a replica of the pass device conducts about 10 uA, then follows its comparator. VOUT is within 2% with PG high 1.6 to 3.7 us after EN rises at 1 mA. Where the domain starts its work at PG's rising edge with a 0.1 to 10 mA step in 1 us, PG stays high and VOUT stays above 1.088 V (wakestep bench, worst at slow_hot).
 
 ## VIN lock-out and power-on
 
@@ -144,7 +144,7 @@ No cell has a line wider than 10 um with a neighbour over a 10 um run, and none 
 
 ## Electrical characteristics
 
-The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit 4cafed0, at tt, slow_cold, slow_hot and fast_hot. The five core cells are simulated from their Magic extraction and uvlo, pass, bleed, cout and pgood from the schematic, which the Status column still calls the schematic. The rows of the specification come first, then the project's own rows. The model row was not measured in that run, since the model came later, and its figures are under Verilog-A model.
+The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml` in `bash .ci/run` on a clean clone of commit f62bb93, at tt, slow_cold, slow_hot and fast_hot, which ended SIGNOFF PASS. The five core cells are simulated from their Magic extraction and uvlo, pass, bleed, cout and pgood from the schematic, which the Status column still calls the schematic. The two model rows compare and judge the Verilog-A model fitted at each corner. The rows of the specification come first, then the project's own rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -163,13 +163,15 @@ The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml`
 | Quiescent input current at zero load, bleed included | at most 100 | 96.897 | uA | tt iload=0 | 96.897 | 96.897 | met on the schematic |
 | Power-down input current at 3.3 V and 85 C | at most 1 | 0.074524 | uA | fast_hot temp=85 vdd=3.3 | 0.0048305 | 0.074524 | met on the schematic |
 | Beta-multiplier start-up, EN to 90% of final current, worst of first start and restart | at most 5 | 1.7873 | us | slow_hot | 0.82649 | 1.7873 | met |
-| Error-amplifier output high swing, distance below VIN, loaded by the buffer | at most 0.4 | 0.35625 | V | fast_hot | 0.22459 | 0.35625 | met |
+| Error-amplifier output high swing, distance below VIN, loaded by the buffer | at most 0.4 | 0.35649 | V | fast_hot | 0.22459 | 0.35649 | met |
 | Pass-device current at 1.0 V source-gate voltage and 1.3 V source-drain voltage | at least 10 | 12.296 | mA | slow_cold | 12.296 | 12.296 | met on the schematic |
-| Model undershoot against transistors, 0.1 to 10 mA with 1 us edges | at most 20 |  | % |  |  |  | not measured |
+| Model undershoot against transistors, 0.1 to 10 mA with 1 us edges | at most 20 | 1.8113 | % | slow_cold | 0.39606 | 1.8113 | met on the schematic |
 | PG rises exactly once after a short power-down | at least 1, at most 1 | 1 |  | tt iload=0 toff=0.2u | 1 | 1 | met on the schematic |
 | Lowest VOUT once PG is high after a short power-down | at least 1 | 1.1877 | V | slow_cold iload=10m toff=0.2u | 1.1877 | 1.1992 | met on the schematic |
 | PG stays high through the 0.1 to 10 mA load step | at most 0 | 0 |  | tt ihigh=10m ilow=0.1m tedge=1u | 0 | 0 | met on the schematic |
 | Load-release overshoot, 10 to 0.1 mA in 1 us | at most 150 | 149.66 | mV | slow_hot ihigh=10m ilow=0.1m tedge=1u | 116.93 | 149.66 | met on the schematic |
+| PG stays high through a 0.1 to 10 mA step in 1 us that starts at its rising edge after wake-up | at most 0 | 0 |  | tt ihigh=10m ilow=0.1m tedge=1u | 0 | 0 | met on the schematic |
+| Lowest VOUT once PG is high, with the 0.1 to 10 mA step at the PG edge | at least 1 | 1.0881 | V | slow_hot ihigh=10m ilow=0.1m tedge=1u | 1.0881 | 1.1125 | met on the schematic |
 | PG rising threshold as a share of 1.2 V | at least 91, at most 95 | 93.811 | % | slow_hot | 93.606 | 93.811 | met on the schematic |
 | PG falling threshold | at most 1 | 0.96879 | V | slow_cold | 0.96737 | 0.96879 | met on the schematic |
 | Amplifier input-referred offset, mean and 3 sigma | at least -7, at most 7 | -5.1124 | mV | tt, 3sigma of 20 samples | -5.1124 | 4.9768 | met |
@@ -190,6 +192,7 @@ The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml`
 | Highest VOUT over a power-on and power-off | at most 1.236 | 1.2134 | V | fast_hot tramp=10u | 1.1999 | 1.2134 | met on the schematic |
 | Lowest VOUT while VIN falls through 3.3 to 2.5 V | at least 1.164 | 1.1848 | V | tt tramp=10u | 1.1848 | 1.1992 | met on the schematic |
 | VIN passing the rising threshold to VOUT within 2% with PG high | at most 10 | 5.4542 | us | slow_cold tramp=200u | 2.2178 | 5.4542 | met on the schematic |
+| Undershoot of the fitted model, 0.1 to 10 mA with 1 us edges | at most 150 | 111.51 | mV | slow_hot | 83.37 | 111.51 | met on the schematic |
 | Loop phase margin at 0, 0.1, 1 and 10 mA with 100 pF of domain capacitance | at least 45 | 47.239 | deg | fast_hot cdomain=100p iload=0 | 47.239 | 97.268 | met on the schematic |
 | Undershoot, 0.1 to 10 mA in 1 us, with 100 pF of domain capacitance | at most 150 | 115.77 | mV | slow_hot cdomain=100p ihigh=10m ilow=0.1m tedge=1u | 88.472 | 115.77 | met on the schematic |
 | Wake-up at 1 mA with 100 pF of domain capacitance | at most 10 | 3.6942 | us | slow_cold cdomain=100p iload=1m | 1.6469 | 3.6942 | met on the schematic |
@@ -198,16 +201,16 @@ The table is spec/table.md of the whole `signoff run signoff/homeward_rail.toml`
 
 model/homeward_rail.va models the whole macro for system simulation in continuous time. It holds the amplifier's transconductance with a tanh slew limit and two lags for its delay from VOUT, the Miller network, the buffer as a level shift with its pole, the pass current and gate charge as smooth functions of source-gate voltage, the output capacitance, bleed and divider, an enable state, PG as a hysteretic state and the input current. `make build/model.osdi` compiles it with OpenVAF. A deck loads it with `pre_osdi build/model.osdi` in a control block and places it as `N1 vin vss en vref vout pg name` with `.model name homeward_rail`. Its defaults are the fit at tt.
 
-The model bench (homeward_rail/model.py) fits every parameter at each corner from block simulations with the core cells extracted, writes them to its run folder as model_parameters.json and model_card.spice, and runs the 0.1 to 10 mA load step on the model and on the whole macro. The table comes from `signoff sim signoff/homeward_rail.toml model --corner CORNER`, one corner at a time, on the commit that adds the model. The transistor figures have the core cells extracted and the other blocks from their schematic.
+The model bench (homeward_rail/model.py) fits every parameter at each corner from block simulations with the core cells extracted, writes them to its run folder as model_parameters.json and model_card.spice, and runs the 0.1 to 10 mA load step with 1 us edges on the model and on the whole macro. The table comes from the model bench in the CI run of commit f62bb93. The transistor figures have the core cells extracted and the other blocks from their schematic.
 
-| Corner | Model undershoot | Transistor undershoot | Error | Model overshoot | Transistor overshoot | Model wake-up |
+| Corner | Model undershoot (mV) | Transistor undershoot (mV) | Error (%) | Model overshoot (mV) | Transistor overshoot (mV) | Model wake-up (us) |
 |---|---|---|---|---|---|---|
-| tt | 87.87 mV | 88.65 mV | 0.88% | 117.6 mV | 117.3 mV | 2.65 us |
-| slow_hot | 111.51 mV | 111.07 mV | 0.40% | 150.8 mV | 149.7 mV | 3.66 us |
-| slow_cold | 83.37 mV | 84.91 mV | 1.81% | 118.6 mV | 118.7 mV | 4.36 us |
-| fast_hot | 94.08 mV | 93.69 mV | 0.41% | 118.5 mV | 116.9 mV | 1.83 us |
+| tt | 87.87 | 88.65 | 0.88 | 117.6 | 117.3 | 2.65 |
+| slow_cold | 83.37 | 84.91 | 1.81 | 118.6 | 118.7 | 4.36 |
+| slow_hot | 111.51 | 111.07 | 0.40 | 150.8 | 149.7 | 3.66 |
+| fast_hot | 94.08 | 93.69 | 0.41 | 118.5 | 116.9 | 1.83 |
 
-The row model_undershoot holds the error to 20%. The model's wake-up is printed and judged by no row. The wakeup bench reads 2.37 us at tt on the transistors (`signoff sim signoff/homeward_rail.toml wakeup --corner tt` on the same commit), and 1.65 to 3.70 us over the corners in the table above, so the model wakes up to 0.7 us later. A corner takes 53 to 65 s with its two processes on two cores, and slow_cold, the slowest, took 97 s on one core.
+Row model_undershoot holds the error to 20%, and row model_load_step holds the model's own undershoot to the specification's 150 mV, since the model carries the long records. A planted fault that draws every pass finger at twice the minimum length (tests/faults/pass_length_doubled.patch) must fail model_load_step. The fitted model then reads 160.97 mV at slow_hot, against 161.71 mV on the transistors in a `signoff sim` run of the model bench on the patched copy. The model's wake-up is judged by no row. On the transistors the wakeup bench reads 1.65 to 3.70 us over the corners, so the model wakes up to 0.7 us later. A corner takes about a minute with its two processes on two cores.
 
 ## Long records on the model
 
@@ -250,5 +253,5 @@ The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr 
 - PSR at 1 MHz is -9.9 to -12.7 dB against the stretch goal of -20 dB on the schematic, and -9.8 to -12.5 dB on the extracted core (`signoff sim signoff/homeward_rail.toml psr --corner tt,slow_cold,slow_hot,fast_hot`). 1 MHz lies above the loop's unity gain. The amplifier's line feed-forward raised it from about -3.3 dB.
 - Undershoot reaches 111 mV at slow_hot on the extracted core, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
 - The quiescent current at tt is 96.9 uA against 100 uA, with the lock-out and the amplifier's feed-forward sinks included. At fast_hot it is 128.6 uA (`signoff sim signoff/homeward_rail.toml iq --corner fast_hot`, extracted core), since the specification limits it at typical only.
-- In the CI run the operating points of the stb and dcreg benches converged only through ngspice's transient fallback. Every bench of the whole macro carries a 1 TOhm shunt on each node, without which some mismatch samples stopped in the first operating point (doc/failures/uvlo_false_trips.md). Two samples at crossed corners still stop there (doc/crossings.md).
+- In the CI run the operating point of the dcreg bench converged only through ngspice's transient fallback. The stb bench starts its operating point at regulation with a nodeset. Every bench of the whole macro carries a 1 TOhm shunt on each node, without which some mismatch samples stopped in the first operating point (doc/failures/uvlo_false_trips.md). Two samples at crossed corners still stop there (doc/crossings.md).
 - At ss, 2.5 V, -20 C with low R and C, a crossed corner, EN to ena takes 0.346 us against the 0.3 us the lock-out is allowed (schematic, doc/crossings.md).
