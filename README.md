@@ -81,4 +81,4 @@ While designing, `make sim BENCH=stb CORNER=slow_cold` runs one bench at one cor
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the PSR stretch row at 1 MHz and three cases at crossed corners outside CI.
+signoff/pending lists what is not met or not built, each with its reason, and CI prints it. Today that is the PSR stretch row at 1 MHz, and the lock-out's EN-rise delay at one crossed corner outside CI, which three recorded attempts have not brought under 0.3 us.

@@ -1,6 +1,6 @@
 # Crossed corners
 
-Each block's shortest bench runs once at corners that cross the locked ones, outside CI. The table is written by `make crossings` (homeward_rail/crossings.py) from `signoff sim` runs of build/crossings/crossings.toml, which is signoff/homeward_rail.toml with the corners below added. The drawn cells are simulated from their extraction and the rest from the schematic, as in every other bench. A mismatch row shows its worst sample, or the worse end of mean and 3 sigma. A value marked missed fails its row there. This table comes from commit 7631e92.
+Each block's shortest bench runs once at corners that cross the locked ones, outside CI. The table is written by `make crossings` (homeward_rail/crossings.py) from `signoff sim` runs of build/crossings/crossings.toml, which is signoff/homeward_rail.toml with the corners below added. The drawn cells are simulated from their extraction and the rest from the schematic, as in every other bench. A mismatch row shows its worst sample, or the worse end of mean and 3 sigma. A value marked missed fails its row there. This table comes from commit f62bb93.
 
 | Corner | Process, supply, temperature, rppd and MIM |
 |---|---|
@@ -16,6 +16,7 @@ Each block's shortest bench runs once at corners that cross the locked ones, out
 | bias | bias_startup | at most 5 us | 1.311 | 0.92 | 1.33 | 0.8166 | 0.6902 |
 | bias | bias_startup_mismatch, worst sample | at most 5 us | 1.686 | 1.594 | 1.861 | 1.362 | 1.243 |
 | ea | ea_headroom | at most 0.4 V | 0.3272 | 0.273 | 0.2403 | 0.3497 | 0.2786 |
+| ea | ea_offset, mean and 3 sigma of 20 samples | at least -7, at most 7 mV | -5.19 | -5.053 | -5.066 | -5.211 | -5.121 |
 | uvlo | uvlo_fall_delay | at most 20 ns | 6.512 | 6.391 | 6.41 | 6.426 | 6.205 |
 | uvlo | uvlo_fall_floor, mean and 3 sigma of 20 samples | at least 1.8 V | 1.966 | 2.046 | 2.112 | 1.887 | 1.818 |
 | uvlo | uvlo_hysteresis, mean and 3 sigma of 20 samples | at least 0.1 V | 0.1774 | 0.1204 | 0.1276 | 0.1702 | 0.113 |
@@ -26,6 +27,7 @@ Each block's shortest bench runs once at corners that cross the locked ones, out
 | pgood | pg_rise_threshold | at least 91, at most 95 % | 93.78 | 93.61 | 93.62 | 93.77 | 93.58 |
 | stb | phase_margin cdomain=0.0 iload=0.0 | at least 45 deg | 58.76 | 62.04 | 61.68 | 58.93 | 61.16 |
 | stb | phase_margin_domain cdomain=0.0 iload=0.0 | at least 45 deg | 58.76 | 62.04 | 61.68 | 58.93 | 61.16 |
+| stb | phase_margin_mismatch cdomain=0.0 iload=0.0, worst sample | at least 45 deg | 57.99 | 60.87 | 60.63 | 57.99 | 59.93 |
 | loadstep | loadstep_overshoot cdomain=0.0 ihigh=10m ilow=0.1m tedge=1u | at most 150 mV | 118.2 | 117 | 96 | 144.1 | 113.3 |
 | loadstep | loadstep_pg_held cdomain=0.0 ihigh=10m ilow=0.1m tedge=1u | at most 0  | 0 | 0 | 0 | 0 | 0 |
 | loadstep | undershoot cdomain=0.0 ihigh=10m ilow=0.1m tedge=1u | at most 150 mV | 94.64 | 83.86 | 73.7 | 108.5 | 82.22 |
@@ -57,7 +59,6 @@ Each block's shortest bench runs once at corners that cross the locked ones, out
 
 Rows with runs that gave no value, as signoff printed them:
 
-- row ea_offset, not measured: 1 of 100 runs gave no value: at fast_hot_low_vin sample 19, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/signoff/crossings.sim.ea/spec/ea/fast_hot_low_vin_sample_19/run.log
-- row phase_margin_mismatch, not measured: 1 of 50 runs gave no value: at fast_cold_high_rc cdomain=0.0 iload=0.0 sample 4, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/signoff/crossings.sim.stb/spec/stb/fast_cold_high_rc_cdomain_0.0_iload_0.0_sample_4/run.log
+- none
 
-Values outside their row or missing, and rows with unmeasured runs: 3.
+Values outside their row or missing, and rows with unmeasured runs: 1.

@@ -214,17 +214,20 @@ Row model_undershoot holds the error to 20%, and row model_load_step holds the m
 
 ## Long records on the model
 
-`make records` fits the model at the four corners with the model bench, then runs two records on those fits that are too long for CI (homeward_rail/records.py). Both use the transistor benches' NMOS load mirror and the fit's corner models and temperature. doc/records.md holds their full tables and names the commit of the run. Every figure in this section comes from the model.
+`make records` fits the model at the four corners with the model bench, then runs two records on those fits that are too long for CI (homeward_rail/records.py). Both use the transistor benches' NMOS load mirror and the fit's corner models and temperature. doc/records.md holds their full tables from the run at commit 4f9ad89. Every figure in this section comes from the model.
 
 In the duty-cycle record, each of 100 cycles of 1 ms raises EN for 10 us. The domain draws 0.1 mA while awake, with a 10 mA sensor burst of 3 us and 1 us edges starting 5 us after EN rises, and EN then falls. PG was high at the start of every burst at every corner.
 
 | Corner | Average input current (uA) | Macro's own share (uA) | Lowest VOUT in a burst (V) | Highest VOUT awake (V) |
 |---|---|---|---|---|
-DUTY_ROWS
+| tt | 31.23 | 1.04 | 1.112 | 1.318 |
+| slow_cold | 30.87 | 0.80 | 1.116 | 1.319 |
+| slow_hot | 30.82 | 0.97 | 1.088 | 1.351 |
+| fast_hot | 31.56 | 1.37 | 1.106 | 1.318 |
 
 The macro's own share is the input current less the load's, so at 1% duty it adds about 1 uA to what the domain itself draws.
 
-The load-step sweep steps the load from 0.1 mA to 1, 2, 5 and 10 mA and back, with edges of 100 ns to 10 us, at every corner. The specification's step has 1 us edges, and there the model reads SWEEP_1US. Slower edges stay well inside 150 mV. With 300 ns edges the 10 mA step exceeds 150 mV at every corner and the 5 mA step at slow_hot, and with 100 ns edges every step of 5 mA or more does.
+The load-step sweep steps the load from 0.1 mA to 1, 2, 5 and 10 mA and back, with edges of 100 ns to 10 us, at every corner. The specification's step has 1 us edges. There the model reads 83.6 to 111.7 mV of undershoot and 117.7 to 150.9 mV of overshoot over the corners, against 84.9 to 111.1 mV and 116.9 to 149.7 mV on the transistors in CI. The model's overshoot at slow_hot lies 0.9 mV over the 150 mV that the transistors meet with 0.3 mV to spare. With 3 us edges and slower, every step stays under 87 mV. With 300 ns edges the 10 mA step exceeds 150 mV at every corner and the 5 mA step at slow_hot. With 100 ns edges every step of 5 mA or more does, and the 2 mA step at slow_hot.
 
 ![Duty-cycle record on the model](duty_cycle.png)
 
@@ -244,7 +247,7 @@ The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr 
 
 ## Runs outside the corners
 
-`make crossings` runs each block's shortest bench once at five corners that cross the locked ones, with the drawn cells from their extraction, and writes doc/crossings.md, which names its commit. Every row holds there except the lock-out's EN-rise delay at ss, 2.5 V, -20 C with low R and C (0.346 us against 0.3 us). Two mismatch samples, one of the ea bench and one of stb, stop in their first operating point at crossed corners. Both stand in signoff/pending.
+`make crossings` runs each block's shortest bench once at five corners that cross the locked ones, with the drawn cells from their extraction, and writes doc/crossings.md from its run at commit f62bb93. Every row holds there, over mismatch too, except the lock-out's EN-rise delay at ss, 2.5 V, -20 C with low R and C (0.346 us against 0.3 us), which stands in signoff/pending after three recorded attempts.
 
 ## Known limits
 
@@ -253,5 +256,6 @@ The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr 
 - PSR at 1 MHz is -9.9 to -12.7 dB against the stretch goal of -20 dB on the schematic, and -9.8 to -12.5 dB on the extracted core (`signoff sim signoff/homeward_rail.toml psr --corner tt,slow_cold,slow_hot,fast_hot`). 1 MHz lies above the loop's unity gain. The amplifier's line feed-forward raised it from about -3.3 dB.
 - Undershoot reaches 111 mV at slow_hot on the extracted core, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
 - The quiescent current at tt is 96.9 uA against 100 uA, with the lock-out and the amplifier's feed-forward sinks included. At fast_hot it is 128.6 uA (`signoff sim signoff/homeward_rail.toml iq --corner fast_hot`, extracted core), since the specification limits it at typical only.
-- In the CI run the operating point of the dcreg bench converged only through ngspice's transient fallback. The stb bench starts its operating point at regulation with a nodeset. Every bench of the whole macro carries a 1 TOhm shunt on each node, without which some mismatch samples stopped in the first operating point (doc/failures/uvlo_false_trips.md). Two samples at crossed corners still stop there (doc/crossings.md).
+- In the CI run the operating point of the dcreg bench converged only through ngspice's transient fallback. The stb bench starts its operating point at regulation with a nodeset. Every bench of the whole macro carries a 1 TOhm shunt on each node, without which some mismatch samples stopped in the first operating point (doc/failures/uvlo_false_trips.md).
 - At ss, 2.5 V, -20 C with low R and C, a crossed corner, EN to ena takes 0.346 us against the 0.3 us the lock-out is allowed (schematic, doc/crossings.md).
+- The model wakes up to 0.7 us later than the transistors, and its load-release overshoot at slow_hot reads 150.8 mV against 149.7 mV on the transistors. No row judges either figure, and the undershoot row on the model holds.

@@ -1,6 +1,6 @@
 # Long records on the model
 
-These tables are written by `make records` (homeward_rail/records.py) from a run at commit 477c018. Every figure comes from the Verilog-A model, fitted at each corner by the model bench, and none from transistors.
+These tables are written by `make records` (homeward_rail/records.py) from a run at commit 4f9ad89. Every figure comes from the Verilog-A model, fitted at each corner by the model bench, and none from transistors.
 
 ## Duty cycle
 
