@@ -6,7 +6,7 @@ Every figure in this document comes from ngspice 45 with the kit's corner models
 
 ## Design
 
-The loop is the published three-stage capless regulator. A PMOS-input folded-cascode error amplifier drives a PMOS source follower, which drives a multi-finger PMOS pass device. Miller compensation runs from the amplifier output to VOUT through a series nulling resistor, and an always-on bleed of 40 uA keeps the light-load output pole in a known place. A continuous-time comparator with hysteresis drives PG.
+The loop is the three-stage capless regulator of "Capacitor-less LDO design: a complete practical guide from loop stability to compensation" (translated from Chinese), section 3. A PMOS-input folded-cascode error amplifier drives a PMOS source follower, which drives a multi-finger PMOS pass device. Miller compensation runs from the amplifier output to VOUT through a series nulling resistor, and an always-on bleed of 40 uA keeps the light-load output pole in a known place. A continuous-time comparator with hysteresis drives PG.
 
 ```
  VIN ──┬───────────┬──────────────┬───────────────┐
@@ -19,7 +19,7 @@ The loop is the published three-stage capless regulator. A PMOS-input folded-cas
   EN, VIN ── uvlo ── ena (enable of every other block)
 ```
 
-We changed five things from the 130 nm, 2.7 V, 50 mA original that the reference notes describe:
+We changed five things from the 130 nm, 2.7 V, 50 mA original that guide describes:
 
 - Every device is sg13_hv, because the input reaches 3.3 V.
 - The load is 10 mA and the on-chip output capacitance 150 pF, scaled to this domain. The pass device and the bleed shrink with the load, and the output pole at zero load sits near 1 MHz.
@@ -44,7 +44,7 @@ The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, lo
 
 ## Blocks
 
-The block currents are the shares that the iq_shares bench prints at tt on the schematic (`signoff sim signoff/homeward_rail.toml iq_shares --corner tt --schematic`), since an extracted core renumbers the devices it reads. The divider and pgood currents come from their own benches (outstage and pgood) at tt.
+The block currents are the shares that the iq_shares bench prints at tt on the schematic (`signoff sim signoff/homeward_rail.toml iq_shares --corner tt --schematic`, run at commit 0b58222), since an extracted core renumbers the devices it reads. The divider and pgood currents come from their own benches (outstage and pgood) at tt.
 
 | Block | Main devices | Current at tt |
 |---|---|---|
@@ -65,7 +65,7 @@ The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 li
 
 ## Normal operation
 
-The amplifier compares fb, half of VOUT, with VREF. The follower shifts the amplifier output up by 0.6 to 0.8 V onto the pass gate, and the pass device supplies the load. The loop crosses unity gain at 0.54 to 0.89 MHz, with the nulling zero about four times higher, and the inner loop through the follower and the pass device is damped by Rz.
+The amplifier compares fb, half of VOUT, with VREF. The follower shifts the amplifier output up by 0.6 to 0.8 V onto the pass gate, and the pass device supplies the load. The loop crosses unity gain at 0.60 to 1.12 MHz over the loads and corners without domain capacitance (stb bench in the CI run, extracted core), with the nulling zero about four times higher, and the inner loop through the follower and the pass device is damped by Rz.
 
 PG rises when VOUT passes about 93.7% of 1.2 V, measured on the 14/26 tap, and falls only when VOUT drops to about 0.97 V, measured on the 16/26 tap. An undershoot inside the specification therefore never drops PG.
 
@@ -253,7 +253,7 @@ The curves come from `make plots`, which runs the stb, loadstep, wakeup and psr 
 
 - The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
 - The load-release overshoot meets its 150 mV row at slow_hot with 0.3 mV to spare on the extracted core (149.66 mV, `signoff sim signoff/homeward_rail.toml loadstep --corner slow_hot`), and the 100 pF domain margin at fast_hot there is 47.2 deg (doc/failures/load_release_overshoot.md).
-- PSR at 1 MHz is -9.9 to -12.7 dB against the stretch goal of -20 dB on the schematic, and -9.8 to -12.5 dB on the extracted core (`signoff sim signoff/homeward_rail.toml psr --corner tt,slow_cold,slow_hot,fast_hot`). 1 MHz lies above the loop's unity gain. The amplifier's line feed-forward raised it from about -3.3 dB.
+- PSR at 1 MHz is -9.9 to -12.7 dB against the stretch goal of -20 dB on the schematic, and -9.8 to -12.5 dB on the extracted core (`signoff sim signoff/homeward_rail.toml psr --corner tt,slow_cold,slow_hot,fast_hot`). 1 MHz lies near or above the loop's unity gain, which is 0.73 MHz at slow_hot and 10 mA. The amplifier's line feed-forward raised it from about -3.3 dB.
 - Undershoot reaches 111 mV at slow_hot on the extracted core, inside the specification's 150 mV but above the 50 mV the plan budgeted (doc/failures/undershoot_floor.md).
 - The quiescent current at tt is 96.9 uA against 100 uA, with the lock-out and the amplifier's feed-forward sinks included. At fast_hot it is 128.6 uA (`signoff sim signoff/homeward_rail.toml iq --corner fast_hot`, extracted core), since the specification limits it at typical only.
 - In the CI run the operating point of the dcreg bench converged only through ngspice's transient fallback. The stb bench starts its operating point at regulation with a nodeset. Every bench of the whole macro carries a 1 TOhm shunt on each node, without which some mismatch samples stopped in the first operating point (doc/failures/uvlo_false_trips.md).
