@@ -518,15 +518,15 @@ def extreme(time, signal, start, stop, pick):
     return pick(signal[inside])
 
 
-def step_figures(time, vout):
-    """Undershoot and overshoot in volts, in the windows of benches/loadstep.sp."""
+def step_figures(time, vout, step_up=STEP_UP, step_down=STEP_DOWN, stop=STOP):
+    """Undershoot and overshoot in volts, by default in the windows of benches/loadstep.sp."""
     time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
     if time.shape != vout.shape or time.ndim != 1 or np.any(np.diff(time) < 0):
         raise ModelError("time and VOUT must be matching vectors with time rising")
-    before = average(time, vout, STEP_UP - 2e-6, STEP_UP)
-    lowest = extreme(time, vout, STEP_UP, STEP_DOWN, np.min)
-    high = average(time, vout, STEP_DOWN - 2e-6, STEP_DOWN)
-    highest = extreme(time, vout, STEP_DOWN, STOP, np.max)
+    before = average(time, vout, step_up - 2e-6, step_up)
+    lowest = extreme(time, vout, step_up, step_down, np.min)
+    high = average(time, vout, step_down - 2e-6, step_down)
+    highest = extreme(time, vout, step_down, stop, np.max)
     return before - lowest, highest - high
 
 

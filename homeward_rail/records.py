@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from .model import ModelError, average, extreme
+from .model import step_figures as undershoot_and_overshoot
 from .raw import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,55 +151,42 @@ def simulate(folder, text):
 
 
 # MEASURES
-
-def window(time, signal, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise RecordError(f"no points between {start:g} and {stop:g} s")
-    return time[inside], signal[inside]
-
-
-def mean(time, signal, start, stop):
-    part_time, part = window(time, signal, start, stop)
-    return np.trapezoid(part, part_time) / (part_time[-1] - part_time[0])
-
+# The model bench's time average and extremes serve here too, with the record's own windows.
 
 def duty_figures(vectors, vin):
     time = np.real(vectors["time"])
     vout, pg = np.real(vectors["v(vout)"]), np.real(vectors["v(pg)"])
     supply = -np.real(vectors["i(vsup)"])
     load = np.abs(np.real(vectors["i(load)"]))
-    cycles = []
-    for cycle in range(CYCLES):
-        start = cycle * PERIOD
-        rise = start + PERIOD / 2
-        burst = rise + BURST_START
-        _, during = window(time, vout, burst, burst + BURST_LENGTH + BURST_EDGE)
-        awake_time, awake_vout = window(time, vout, rise, rise + AWAKE)
-        cycles.append({
-            "cycle": cycle + 1,
-            "current_ua": mean(time, supply, start, start + PERIOD) * 1e6,
-            "overhead_ua": mean(time, supply - load, start, start + PERIOD) * 1e6,
-            "pg_before_burst": bool(np.interp(burst, time, pg) > vin / 2),
-            "lowest_in_burst_v": float(during.min()),
-            "highest_awake_v": float(awake_vout.max()),
-        })
-    run_average = mean(time, supply, 0, CYCLES * PERIOD) * 1e6
-    run_overhead = mean(time, supply - load, 0, CYCLES * PERIOD) * 1e6
+    try:
+        cycles = []
+        for cycle in range(CYCLES):
+            start = cycle * PERIOD
+            rise = start + PERIOD / 2
+            burst = rise + BURST_START
+            cycles.append({
+                "cycle": cycle + 1,
+                "current_ua": average(time, supply, start, start + PERIOD) * 1e6,
+                "overhead_ua": average(time, supply - load, start, start + PERIOD) * 1e6,
+                "pg_before_burst": bool(np.interp(burst, time, pg) > vin / 2),
+                "lowest_in_burst_v": float(extreme(time, vout, burst, burst + BURST_LENGTH + BURST_EDGE, np.min)),
+                "highest_awake_v": float(extreme(time, vout, rise, rise + AWAKE, np.max)),
+            })
+        run_average = average(time, supply, 0, CYCLES * PERIOD) * 1e6
+        run_overhead = average(time, supply - load, 0, CYCLES * PERIOD) * 1e6
+    except ModelError as error:
+        raise RecordError(str(error)) from None
     return cycles, run_average, run_overhead
 
 
-def step_figures(vectors, edge):
+def step_figures(vectors):
     time, vout = np.real(vectors["time"]), np.real(vectors["v(vout)"])
-    before = mean(time, vout, STEP_UP - 2e-6, STEP_UP)
-    _, rising = window(time, vout, STEP_UP, STEP_DOWN)
-    high = mean(time, vout, STEP_DOWN - 2e-6, STEP_DOWN)
-    _, falling = window(time, vout, STEP_DOWN, STEP_END)
-    return {
-        "undershoot_mv": (before - rising.min()) * 1e3,
-        "overshoot_mv": (falling.max() - high) * 1e3,
-        "load_regulation_mv": (before - high) * 1e3,
-    }
+    try:
+        undershoot, overshoot = undershoot_and_overshoot(time, vout, STEP_UP, STEP_DOWN, STEP_END)
+        regulation = average(time, vout, STEP_UP - 2e-6, STEP_UP) - average(time, vout, STEP_DOWN - 2e-6, STEP_DOWN)
+    except ModelError as error:
+        raise RecordError(str(error)) from None
+    return {"undershoot_mv": undershoot * 1e3, "overshoot_mv": overshoot * 1e3, "load_regulation_mv": regulation * 1e3}
 
 
 # RECORDS
@@ -220,7 +209,7 @@ def step_record(corner, settings, high, edge):
         fit_setup(corner, folder)
         simulate(folder, step_deck(fitted_card(corner), settings["vdd"], number(high), number(edge)))
         vectors = read(folder / "step.raw", ["time", "v(vout)"])
-        return {"corner": corner, "high": high, "edge": edge, **step_figures(vectors, number(edge)), "vectors": vectors}
+        return {"corner": corner, "high": high, "edge": edge, **step_figures(vectors), "vectors": vectors}
     except Exception as error:
         return {"corner": corner, "high": high, "edge": edge, "failed": str(error)}
 

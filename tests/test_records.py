@@ -28,15 +28,15 @@ def duty_waveform(awake_current, vin=3.0):
 # LOAD STEP
 
 def test_step_figures_read_known_dips():
-    figures = records.step_figures(step_response(0.080, 0.120), 1e-6)
+    figures = records.step_figures(step_response(0.080, 0.120))
     assert figures["undershoot_mv"] == pytest.approx(80, abs=0.1)
     assert figures["overshoot_mv"] == pytest.approx(120, abs=0.1)
     assert figures["load_regulation_mv"] == pytest.approx(0, abs=0.01)
 
 
 def test_step_figures_keep_undershoot_and_overshoot_apart():
-    first = records.step_figures(step_response(0.030, 0.090), 1e-6)
-    second = records.step_figures(step_response(0.090, 0.030), 1e-6)
+    first = records.step_figures(step_response(0.030, 0.090))
+    second = records.step_figures(step_response(0.090, 0.030))
     assert first["undershoot_mv"] == pytest.approx(second["overshoot_mv"], abs=0.1)
     assert first["overshoot_mv"] == pytest.approx(second["undershoot_mv"], abs=0.1)
     assert first["undershoot_mv"] < first["overshoot_mv"]
@@ -46,7 +46,7 @@ def test_step_figures_fail_on_a_short_run():
     response = step_response(0.05, 0.05)
     short = response["time"] < records.STEP_DOWN - 5e-6
     with pytest.raises(records.RecordError):
-        records.step_figures({name: vector[short] for name, vector in response.items()}, 1e-6)
+        records.step_figures({name: vector[short] for name, vector in response.items()})
 
 
 # DUTY CYCLE
