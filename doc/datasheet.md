@@ -214,7 +214,7 @@ Row model_undershoot holds the error to 20%, and row model_load_step holds the m
 
 ## Long records on the model
 
-`make records` fits the model at the four corners with the model bench, then runs two records on those fits that are too long for CI (homeward_rail/records.py). Both use the transistor benches' NMOS load mirror and the fit's corner models and temperature. doc/records.md holds their full tables from the run at commit 4f9ad89. Every figure in this section comes from the model.
+`make records` fits the model at the four corners with the model bench, then runs two records on those fits that are too long for CI (homeward_rail/records.py). Both use the transistor benches' NMOS load mirror and the fit's corner models and temperature. doc/records.md holds their full tables from the run at commit ee774ba. Every figure in this section comes from the model.
 
 In the duty-cycle record, each of 100 cycles of 1 ms raises EN for 10 us. The domain draws 0.1 mA while awake, with a 10 mA sensor burst of 3 us and 1 us edges starting 5 us after EN rises, and EN then falls. PG was high at the start of every burst at every corner.
 

@@ -1,6 +1,6 @@
 # Long records on the model
 
-These tables are written by `make records` (homeward_rail/records.py) from a run at commit 4f9ad89. Every figure comes from the Verilog-A model, fitted at each corner by the model bench, and none from transistors.
+These tables are written by `make records` (homeward_rail/records.py) from a run at commit ee774ba. Every figure comes from the Verilog-A model, fitted at each corner by the model bench, and none from transistors.
 
 ## Duty cycle
 
@@ -8,10 +8,10 @@ Each of 100 cycles of 1 ms raises EN for 10 us. The domain draws 0.1 mA while EN
 
 | Corner | Average input current over the run (uA) | Least and greatest a cycle (uA) | Macro's own share (uA) | Cycles with PG high at the burst | Lowest VOUT in a burst (V) | Highest VOUT awake (V) |
 |---|---|---|---|---|---|---|
-| tt | 31.232 | 31.233 to 31.233 | 1.038 | 100 of 100 | 1.1115 | 1.3176 |
-| slow_cold | 30.874 | 30.874 to 30.875 | 0.797 | 100 of 100 | 1.1157 | 1.3187 |
-| slow_hot | 30.820 | 30.820 to 30.821 | 0.966 | 100 of 100 | 1.0877 | 1.3511 |
-| fast_hot | 31.562 | 31.563 to 31.563 | 1.372 | 100 of 100 | 1.1055 | 1.3182 |
+| tt | 31.232 | 31.232 to 31.233 | 1.038 | 100 of 100 | 1.1115 | 1.3176 |
+| slow_cold | 30.874 | 30.874 to 30.874 | 0.797 | 100 of 100 | 1.1157 | 1.3187 |
+| slow_hot | 30.820 | 30.820 to 30.820 | 0.966 | 100 of 100 | 1.0877 | 1.3511 |
+| fast_hot | 31.562 | 31.562 to 31.562 | 1.372 | 100 of 100 | 1.1055 | 1.3182 |
 
 ## Load-step sweep
 
