@@ -1,5 +1,6 @@
 * Homeward-Rail DC regulation over load
 .include ../ip/homeward_rail.spice
+.include fixture.inc
 
 * SUPPLIES AND INPUTS
 vsup supply 0 {vdd}
@@ -11,6 +12,7 @@ rref reference vref 1k
 
 * MACRO AND LOAD
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iload vout 0 dc 0
 
@@ -18,7 +20,7 @@ iload vout 0 dc 0
 
 .control
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
+let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua

@@ -15,6 +15,7 @@ rref reference vref 1k
 
 * MACRO AND LOADS
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iset 0 set pwl(0 {iload} {tstep1} {iload} {tstep1+1u} 10m {tstep2} 10m {tstep2+1u} 0)
 xload vout 0 set load_sink
@@ -22,14 +23,14 @@ xload vout 0 set load_sink
 .include shunt.inc
 
 .control
-save v(vout) v(pg) v(vin) v(en) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) v(pg) v(vin) v(en) i(v.xprobe.vmeter)
 tran 5n 55u
 
 * BIAS GUARD
-meas tran ibleed_off avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=0.5u to=1.5u
-meas tran ibleed_on avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=17u to=20u
-let ibias_off_ua = abs(ibleed_off) / 20 * 1e6
-let ibias_ua = abs(ibleed_on) / 20 * 1e6
+meas tran iprobe_off avg i(v.xprobe.vmeter) from=0.5u to=1.5u
+meas tran iprobe_on avg i(v.xprobe.vmeter) from=17u to=20u
+let ibias_off_ua = abs(iprobe_off) * 1e6
+let ibias_ua = abs(iprobe_on) * 1e6
 echo "ibias_off_ua = $&ibias_off_ua"
 echo "ibias_ua = $&ibias_ua"
 

@@ -14,6 +14,7 @@ rref reference vref 1k
 
 * MACRO AND LOAD
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iset 0 set {iload}
 xload vout 0 set load_sink
@@ -27,7 +28,7 @@ let ea_ua = (abs(@n.xdut.xloop.xcore.xea.xtail.nsg13_hv_pmos[ids]) + abs(@n.xdut
 let buffer_ua = (abs(@n.xdut.xloop.xcore.xbuffer.xsource.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xcore.xbuffer.xoff.nsg13_hv_pmos[ids])) * 1e6
 let bleed_op_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) * 1e6
 let uvlo_ua = (abs(@n.xdut.xloop.xuvlo.xtop_diode.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xuvlo.xmirror_diode.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xuvlo.xmirror_out.nsg13_hv_pmos[ids])) * 1e6
-let ibias_ua = bleed_op_ua / 20
+let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 let total_op_ua = abs(i(vsup)) * 1e6
 let divider_pgood_ua = total_op_ua - bias_ua - ea_ua - buffer_ua - bleed_op_ua - uvlo_ua
 echo "ibias_ua = $&ibias_ua"

@@ -15,6 +15,7 @@ rref reference vref 1k
 
 * MACRO AND LOADS
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 cdomain vout 0 {cdomain}
 iset 0 set pwl(0 {ilow} {tup} {ilow} {tup+tedge} {ihigh} {tdown} {ihigh} {tdown+tedge} {ilow})
@@ -23,9 +24,9 @@ xload vout 0 set load_sink
 .include shunt.inc
 
 .control
-save v(vout) v(pg) v(vin) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) v(pg) v(vin) i(v.xprobe.vmeter)
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
+let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 tran 2n 50u

@@ -24,6 +24,7 @@ xprobe probe 0 probe probe_ena uvlo
 
 * MACRO AND LOADS
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iset 0 set {iload}
 xload vout 0 set load_sink
@@ -31,16 +32,16 @@ xload vout 0 set load_sink
 .include shunt.inc
 
 .control
-save v(vout) v(pg) v(vin) v(xdut.xloop.ena) v(probe) v(probe_ena) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) v(pg) v(vin) v(xdut.xloop.ena) v(probe) v(probe_ena) i(v.xprobe.vmeter)
 
 * Every node starts at 0 V, as it does when VIN has been off.
 tran 5n $&tstop uic
 
 * BIAS GUARD
-meas tran ibleed_off avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=$&tstart to=$&toff
-meas tran ibleed_on avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=$&thold_start to=$&tfall
-let ibias_off_ua = abs(ibleed_off) / 20 * 1e6
-let ibias_ua = abs(ibleed_on) / 20 * 1e6
+meas tran iprobe_off avg i(v.xprobe.vmeter) from=$&tstart to=$&toff
+meas tran iprobe_on avg i(v.xprobe.vmeter) from=$&thold_start to=$&tfall
+let ibias_off_ua = abs(iprobe_off) * 1e6
+let ibias_ua = abs(iprobe_on) * 1e6
 echo "ibias_off_ua = $&ibias_off_ua"
 echo "ibias_ua = $&ibias_ua"
 set ibias_on = $&ibias_ua

@@ -1,5 +1,6 @@
 * Homeward-Rail supply rejection
 .include ../ip/homeward_rail.spice
+.include fixture.inc
 
 .param iload=10m
 
@@ -14,6 +15,7 @@ rref reference vref 1k
 * MACRO AND LOAD
 * The load is a resistor, since a current sink would hide the output conductance from the supply path.
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 rload vout 0 {1.2/iload}
 
@@ -21,7 +23,7 @@ rload vout 0 {1.2/iload}
 
 .control
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
+let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 ac dec 20 10 100meg

@@ -15,6 +15,7 @@ rref reference vref 1k
 
 * MACRO AND LOADS
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iset 0 set {iload}
 xload vout 0 set load_sink
@@ -22,9 +23,9 @@ xload vout 0 set load_sink
 .include shunt.inc
 
 .control
-save v(vout) v(pg) v(vin) v(en) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) v(pg) v(vin) v(en) i(v.xprobe.vmeter)
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
+let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 tran 2n 40u

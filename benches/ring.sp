@@ -15,6 +15,7 @@ rref reference vref 1k
 
 * MACRO AND LOADS
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iset 0 set pwl(0 {ihigh} {tstep} {ihigh} {tstep+tedge} {ihigh+istep})
 xload vout 0 set load_sink
@@ -22,9 +23,9 @@ xload vout 0 set load_sink
 .include shunt.inc
 
 .control
-save v(vout) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) i(v.xprobe.vmeter)
 op
-let ibias_ua = abs(@n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
+let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 echo "ibias_ua = $&ibias_ua"
 set ibias_op = $&ibias_ua
 * The post reads 6 us after the step, several periods of the main loop, and its last 1.5 us as the settled tail.

@@ -1,5 +1,6 @@
 * Homeward-Rail loop stability
 .include ../ip/homeward_rail.spice
+.include fixture.inc
 
 .param iload=0 cdomain=0
 
@@ -13,6 +14,7 @@ rref reference vref 1k
 
 * LOOP AND LOAD
 xdut vin 0 en vref vout pg fb fbin homeward_rail_loop
+xprobe xdut.nb 0 bias_probe
 cpg pg 0 50f
 cdomain vout 0 {cdomain}
 iload vout 0 {iload}
@@ -36,7 +38,7 @@ xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
 .control
 op
-let ibias_ua = abs(@n.xdut.xbleed.xsink.nsg13_hv_nmos[ids]) / 20 * 1e6
+let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 echo "vout_op_v = $&vout_op"

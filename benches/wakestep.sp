@@ -15,6 +15,7 @@ rref reference vref 1k
 
 * MACRO AND LOADS
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iset 0 set pwl(0 {ilow} {tstep} {ilow} {tstep+tedge} {ihigh})
 xload vout 0 set load_sink
@@ -22,7 +23,7 @@ xload vout 0 set load_sink
 .include shunt.inc
 
 .control
-save v(vout) v(pg) v(vin) v(en) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) v(pg) v(vin) v(en) i(v.xprobe.vmeter)
 
 * FIRST RUN FINDS THE PG EDGE
 tran 2n 10u
@@ -33,10 +34,10 @@ set step_at = $&t_pg_first
 * SECOND RUN STEPS THE LOAD THERE
 alterparam tstep = $step_at
 reset
-save v(vout) v(pg) v(vin) v(en) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) v(pg) v(vin) v(en) i(v.xprobe.vmeter)
 tran 2n 30u
-meas tran ibleed_on avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=25u to=30u
-let ibias_ua = abs(ibleed_on) / 20 * 1e6
+meas tran iprobe_on avg i(v.xprobe.vmeter) from=25u to=30u
+let ibias_ua = abs(iprobe_on) * 1e6
 echo "ibias_ua = $&ibias_ua"
 
 * PG FALLS AFTER ITS FIRST RISE

@@ -14,6 +14,7 @@ rref reference vref 1k
 
 * MACRO AND LOADS
 xdut vin 0 en vref vout pg homeward_rail
+xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 cdomain vout 0 {cdomain}
 iset 0 set {iload}
@@ -22,15 +23,15 @@ xload vout 0 set load_sink
 .include shunt.inc
 
 .control
-save v(vout) v(pg) v(vin) v(en) v(xdut.xloop.gate) @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]
+save v(vout) v(pg) v(vin) v(en) v(xdut.xloop.gate) i(v.xprobe.vmeter)
 tran 2n 30u
 write wakeup.raw v(vout) v(pg) v(en) v(xdut.xloop.gate)
 
 * BIAS GUARD
-meas tran ibleed_off avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=0.5u to=1.5u
-meas tran ibleed_on avg @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids] from=25u to=30u
-let ibias_off_ua = abs(ibleed_off) / 20 * 1e6
-let ibias_ua = abs(ibleed_on) / 20 * 1e6
+meas tran iprobe_off avg i(v.xprobe.vmeter) from=0.5u to=1.5u
+meas tran iprobe_on avg i(v.xprobe.vmeter) from=25u to=30u
+let ibias_off_ua = abs(iprobe_off) * 1e6
+let ibias_ua = abs(iprobe_on) * 1e6
 echo "ibias_off_ua = $&ibias_off_ua"
 echo "ibias_ua = $&ibias_ua"
 
@@ -43,7 +44,8 @@ let vout_at_en_mv = abs(vout_at_enable) * 1000
 echo "vout_at_en_mv = $&vout_at_en_mv"
 
 * STEP TIMES
-meas tran t_bias when @n.xdut.xloop.xbleed.xsink.nsg13_hv_nmos[ids]=0.9*ibleed_on rise=1
+* The probe's meter reads its current as negative, so the current's rise is a fall here.
+meas tran t_bias when i(v.xprobe.vmeter)=0.9*iprobe_on fall=1
 meas tran t_pass when v(xdut.xloop.gate)=vin_settled-0.5 fall=1
 meas tran t_vout93 when v(vout)=0.93*vout_settled rise=1
 let bias_us = (t_bias - t_enable) * 1e6
