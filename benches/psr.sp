@@ -19,7 +19,6 @@ xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 rload vout 0 {1.2/iload}
 
-.include shunt.inc
 
 .control
 op

@@ -30,7 +30,6 @@ vinjection injection 0 dc 0 ac 1
 xbias_replica vin 0 en enb_replica pb_replica nb_replica bias
 xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
-.include shunt.inc
 
 * The nodeset starts the first operating point at regulation. Without it one mismatch sample at a
 * crossed corner failed every gmin and source step with no load.

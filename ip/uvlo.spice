@@ -24,8 +24,11 @@ xkick_upper hysteresis string cap_cmim w=11.4u l=11.4u          ; 195 fF lands h
 * overtakes the mirrored reference once the drop across xbottom passes the density step.
 xreference mirror base vss vss sg13_hv_nmos w=64u l=4u ng=4     ; half of xdiode, for the current that slews detect at small overdrive
 xmirror_pullup mirror en vin vin sg13_hv_pmos w=0.5u l=0.5u     ; mirror off in power-down
-xmirror_diode mirror mirror mirror_source vin sg13_hv_pmos w=2u l=2u ; small gate, since the mirror node recovers from 0 V after each EN rise
-xmirror_out detect mirror detect_source vin sg13_hv_pmos w=2u l=2u  ; 1:1
+* Each mirror device sits in its own n-well tied to its source. With the wells on VIN, the solver
+* forward-biased the source junctions while it stepped gmin, and an operating point without a node
+* shunt failed with NaN on both sources.
+xmirror_diode mirror mirror mirror_source mirror_source sg13_hv_pmos w=2u l=2u ; small gate, since the mirror node recovers from 0 V after each EN rise
+xmirror_out detect mirror detect_source detect_source sg13_hv_pmos w=2u l=2u  ; 1:1, no body effect between the two
 * The degeneration caps the pull-up on detect at a few microamps. Without it, while the solver steps
 * gmin down, the mirror node sits low, detect reads VIN low until the last steps, and the macro's
 * operating point then fails to converge.
