@@ -11,8 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .model import ModelError, average, extreme
-from .model import step_figures as undershoot_and_overshoot
+from .model import ModelError
+from .model.measures import average, extreme
+from .model.measures import step_figures as undershoot_and_overshoot
 from .raw import read
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from homeward_rail import model
-from homeward_rail.model import ModelError
+from homeward_rail.model import ModelError, bench, decks, fits, measures, simulation
 
 CASES = Path(__file__).parent / "cases"
 THERMAL = 0.02585
@@ -19,11 +18,11 @@ PASS = {"pass_k": 0.09, "pass_vth": 0.56, "pass_n": 1.35, "pass_theta": 0.2, "pa
 def pass_sweep(parameters):
     vsg = np.tile(np.arange(0.2, 1.6, 0.005), 3)
     vsd = np.repeat([2.0, 1.8, 1.6], len(vsg) // 3)
-    return vsg, vsd, model.pass_current(vsg, vsd, *parameters.values(), THERMAL)
+    return vsg, vsd, fits.pass_current(vsg, vsd, *parameters.values(), THERMAL)
 
 
 def test_pass_fit_recovers_its_parameters():
-    found, error = model.fit_pass(*pass_sweep(PASS), THERMAL)
+    found, error = fits.fit_pass(*pass_sweep(PASS), THERMAL)
     assert error < 1e-3
     for name, value in PASS.items():
         assert found[name] == pytest.approx(value, rel=0.02, abs=1e-3)
@@ -31,7 +30,7 @@ def test_pass_fit_recovers_its_parameters():
 
 def test_pass_fit_follows_twice_the_current():
     vsg, vsd, current = pass_sweep(PASS)
-    found, _ = model.fit_pass(vsg, vsd, 2 * current, THERMAL)
+    found, _ = fits.fit_pass(vsg, vsd, 2 * current, THERMAL)
     assert found["pass_k"] == pytest.approx(2 * PASS["pass_k"], rel=0.02)
     assert found["pass_vth"] == pytest.approx(PASS["pass_vth"], abs=2e-3)
 
@@ -39,17 +38,17 @@ def test_pass_fit_follows_twice_the_current():
 def test_pass_fit_rejects_a_short_or_garbled_sweep():
     vsg, vsd, current = pass_sweep(PASS)
     with pytest.raises(ModelError):
-        model.fit_pass(vsg[:-1], vsd, current, THERMAL)
+        fits.fit_pass(vsg[:-1], vsd, current, THERMAL)
     with pytest.raises(ModelError):
-        model.fit_pass(vsg, vsd, current * 1e-4, THERMAL)
+        fits.fit_pass(vsg, vsd, current * 1e-4, THERMAL)
     with pytest.raises(ModelError):
-        model.fit_pass(vsg, vsd, current * (1 + 0.3 * np.sin(40 * vsg)), THERMAL)
+        fits.fit_pass(vsg, vsd, current * (1 + 0.3 * np.sin(40 * vsg)), THERMAL)
 
 
 def test_slew_fit_recovers_the_limit():
     difference = np.linspace(-0.25, 0.25, 101)
     current = 5e-6 * np.tanh(36e-6 * difference / 5e-6)
-    islew, error = model.fit_slew(difference, current, 36e-6)
+    islew, error = fits.fit_slew(difference, current, 36e-6)
     assert islew == pytest.approx(5e-6, rel=0.01)
     assert error < 1e-3
 
@@ -57,14 +56,14 @@ def test_slew_fit_recovers_the_limit():
 def test_slew_fit_rejects_a_current_that_falls_with_the_input():
     difference = np.linspace(-0.25, 0.25, 101)
     with pytest.raises(ModelError):
-        model.fit_slew(difference, -5e-6 * np.tanh(36e-6 * difference / 5e-6), 36e-6)
+        fits.fit_slew(difference, -5e-6 * np.tanh(36e-6 * difference / 5e-6), 36e-6)
     with pytest.raises(ModelError):
-        model.fit_slew(difference, np.zeros_like(difference), 36e-6)
+        fits.fit_slew(difference, np.zeros_like(difference), 36e-6)
 
 
 def test_pole_fit_recovers_gain_and_pole():
     frequency = np.logspace(0, 9, 91)
-    gain, pole, error = model.fit_pole(frequency, 0.99 / (1 + 1j * frequency / 13e6), 30e6)
+    gain, pole, error = fits.fit_pole(frequency, 0.99 / (1 + 1j * frequency / 13e6), 30e6)
     assert gain == pytest.approx(0.99, rel=1e-3)
     assert pole == pytest.approx(13e6, rel=1e-3)
     assert error < 1e-3
@@ -74,14 +73,14 @@ def test_pole_fit_rejects_a_second_pole():
     frequency = np.logspace(0, 9, 91)
     transfer = 1 / ((1 + 1j * frequency / 13e6) * (1 + 1j * frequency / 15e6))
     with pytest.raises(ModelError):
-        model.fit_pole(frequency, transfer, 30e6)
+        fits.fit_pole(frequency, transfer, 30e6)
 
 
 def test_lag_fit_recovers_the_delay():
     frequency = np.logspace(0, 9, 91)
     for tau in (10e-9, 20e-9):
         transfer = -18e-6 / (1 + 0.5j * 2 * np.pi * frequency * tau) ** 2
-        found, error = model.fit_lag(frequency, transfer, 8e6)
+        found, error = fits.fit_lag(frequency, transfer, 8e6)
         assert found == pytest.approx(tau, rel=1e-3)
         assert error < 1e-3
 
@@ -89,13 +88,13 @@ def test_lag_fit_recovers_the_delay():
 def test_lag_fit_rejects_a_lead():
     frequency = np.logspace(0, 9, 91)
     with pytest.raises(ModelError):
-        model.fit_lag(frequency, 1 + 1j * frequency / 1e6, 8e6)
+        fits.fit_lag(frequency, 1 + 1j * frequency / 1e6, 8e6)
 
 
 def test_gate_fit_recovers_the_rise():
-    vsg = model.GATE_POINTS
-    capacitance = model.gate_capacitance(vsg, 2.2e-12, 4.2e-12, 0.61, 0.064)
-    found, error = model.fit_gate(vsg, capacitance)
+    vsg = decks.GATE_POINTS
+    capacitance = fits.gate_capacitance(vsg, 2.2e-12, 4.2e-12, 0.61, 0.064)
+    found, error = fits.fit_gate(vsg, capacitance)
     assert error < 1e-3
     assert found["c_gate_low"] == pytest.approx(2.2e-12, rel=0.01)
     assert found["c_gate_high"] == pytest.approx(4.2e-12, rel=0.01)
@@ -104,13 +103,13 @@ def test_gate_fit_recovers_the_rise():
 
 def test_gate_fit_rejects_a_negative_capacitance():
     with pytest.raises(ModelError):
-        model.fit_gate(model.GATE_POINTS, -np.ones(len(model.GATE_POINTS)) * 1e-12)
+        fits.fit_gate(decks.GATE_POINTS, -np.ones(len(decks.GATE_POINTS)) * 1e-12)
 
 
 def test_series_rc_fit_recovers_rz_and_cc():
     frequency = np.logspace(4, 7, 31)
     impedance = 15.7e3 + 1 / (1j * 2 * np.pi * frequency * 3.2e-12)
-    resistance, capacitance, error = model.fit_series_rc(frequency, impedance)
+    resistance, capacitance, error = fits.fit_series_rc(frequency, impedance)
     assert resistance == pytest.approx(15.7e3, rel=1e-3)
     assert capacitance == pytest.approx(3.2e-12, rel=1e-3)
     assert error < 1e-3
@@ -120,21 +119,21 @@ def test_series_rc_fit_rejects_a_parallel_network():
     frequency = np.logspace(4, 7, 31)
     impedance = 1 / (1 / 15.7e3 + 1j * 2 * np.pi * frequency * 3.2e-12)
     with pytest.raises(ModelError):
-        model.fit_series_rc(frequency, impedance)
+        fits.fit_series_rc(frequency, impedance)
 
 
 def test_bleed_knee_inverts_its_ratio():
     ratio = math.tanh(0.3 / 0.15) / math.tanh(1.2 / 0.15)
-    assert model.bleed_knee(ratio) == pytest.approx(0.15, rel=1e-6)
+    assert fits.bleed_knee(ratio) == pytest.approx(0.15, rel=1e-6)
     with pytest.raises(ModelError):
-        model.bleed_knee(1.02)
+        fits.bleed_knee(1.02)
 
 
 def test_enable_tau_reaches_the_gating_point_after_both_delays():
-    tau = model.enable_tau(0.1e-6, 0.9e-6)
+    tau = fits.enable_tau(0.1e-6, 0.9e-6)
     assert 1 - math.exp(-1e-6 / tau) == pytest.approx(0.9)
     with pytest.raises(ModelError):
-        model.enable_tau(-0.1e-6, 0.9e-6)
+        fits.enable_tau(-0.1e-6, 0.9e-6)
 
 
 # MEASURES
@@ -151,32 +150,32 @@ def step_waveform(dip, peak):
 
 
 def test_step_figures_read_the_dip_and_the_peak():
-    undershoot, overshoot = model.step_figures(STEP_TIME, step_waveform(0.088, 0.117))
+    undershoot, overshoot = measures.step_figures(STEP_TIME, step_waveform(0.088, 0.117))
     assert undershoot == pytest.approx(0.088, abs=1e-5)
     assert overshoot == pytest.approx(0.117, abs=1e-5)
 
 
 def test_step_figures_need_the_whole_run():
     with pytest.raises(ModelError):
-        model.step_figures(STEP_TIME[:40000], step_waveform(0.088, 0.117)[:40000])
+        measures.step_figures(STEP_TIME[:40000], step_waveform(0.088, 0.117)[:40000])
     with pytest.raises(ModelError):
-        model.step_figures(STEP_TIME[::-1], step_waveform(0.088, 0.117))
+        measures.step_figures(STEP_TIME[::-1], step_waveform(0.088, 0.117))
 
 
 def test_average_of_a_ramp():
     time = np.linspace(0, 1, 11)
-    assert model.average(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    assert measures.average(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
     with pytest.raises(ModelError):
-        model.average(time, time, 0.5, 1.5)
+        measures.average(time, time, 0.5, 1.5)
 
 
 def test_first_crossing_and_settling():
     time = np.linspace(0, 10e-6, 10001)
     signal = 1 - np.exp(-time / 1e-6)
-    assert model.first_crossing(time, signal, 0.5) == pytest.approx(1e-6 * math.log(2), rel=1e-3)
-    assert model.settle_time(time, signal, 1.0, 0.1, 0) == pytest.approx(1e-6 * math.log(10), rel=1e-3)
+    assert measures.first_crossing(time, signal, 0.5) == pytest.approx(1e-6 * math.log(2), rel=1e-3)
+    assert measures.settle_time(time, signal, 1.0, 0.1, 0) == pytest.approx(1e-6 * math.log(10), rel=1e-3)
     with pytest.raises(ModelError):
-        model.first_crossing(time, signal, 2.0)
+        measures.first_crossing(time, signal, 2.0)
 
 
 def wake_waveforms(settle, pg_rise):
@@ -189,32 +188,32 @@ def wake_waveforms(settle, pg_rise):
 
 
 def test_wake_time_takes_the_later_of_vout_and_pg():
-    assert model.wake_time(*wake_waveforms(3e-6, 1e-6)) == pytest.approx(3e-6, rel=2e-3)
-    assert model.wake_time(*wake_waveforms(1e-6, 4e-6)) == pytest.approx(4e-6, rel=2e-3)
+    assert measures.wake_time(*wake_waveforms(3e-6, 1e-6)) == pytest.approx(3e-6, rel=2e-3)
+    assert measures.wake_time(*wake_waveforms(1e-6, 4e-6)) == pytest.approx(4e-6, rel=2e-3)
 
 
 def test_wake_time_rejects_an_output_that_never_settles():
     time, vout, pg, en, vin = wake_waveforms(3e-6, 1e-6)
     with pytest.raises(ModelError):
-        model.wake_time(time, vout, np.zeros_like(pg), en, vin)
+        measures.wake_time(time, vout, np.zeros_like(pg), en, vin)
     with pytest.raises(ModelError):
-        model.wake_time(time, vout * 0.5, pg, en, vin)
+        measures.wake_time(time, vout * 0.5, pg, en, vin)
 
 
 def test_error_pct():
-    assert model.error_pct(0.0825, 0.0886) == pytest.approx(6.885, rel=1e-3)
-    assert model.error_pct(0.0947, 0.0886) == pytest.approx(6.885, rel=1e-3)
+    assert measures.error_pct(0.0825, 0.0886) == pytest.approx(6.885, rel=1e-3)
+    assert measures.error_pct(0.0947, 0.0886) == pytest.approx(6.885, rel=1e-3)
     with pytest.raises(ModelError):
-        model.error_pct(0.08, 0.0)
+        measures.error_pct(0.08, 0.0)
 
 
 # BENCH PLUMBING
 
 def test_log_values_and_errors():
     text = "ratio_fb = 5.0E-01\nibleed = 4.00695e-05\nvsg_light = failed\nError: no such vector x\n"
-    assert model.values_of(text) == {"ratio_fb": 0.5, "ibleed": 4.00695e-05}
-    assert model.errors_of(text) == ["Error: no such vector x"]
-    assert model.errors_of("meas dc vsg_light failed!\n") == ["meas dc vsg_light failed!"]
+    assert simulation.values_of(text) == {"ratio_fb": 0.5, "ibleed": 4.00695e-05}
+    assert simulation.errors_of(text) == ["Error: no such vector x"]
+    assert simulation.errors_of("meas dc vsg_light failed!\n") == ["meas dc vsg_light failed!"]
 
 
 def test_corner_needs_the_whole_environment(tmp_path):
@@ -223,24 +222,63 @@ def test_corner_needs_the_whole_environment(tmp_path):
     netlist.write_text("* cells\n")
     environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.0", "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(tmp_path),
                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
-    assert model.corner_from(environment).vdd == 3.0
+    assert simulation.corner_from(environment).vdd == 3.0
     with pytest.raises(ModelError):
-        model.corner_from({key: value for key, value in environment.items() if key != "SIGNOFF_NETLIST"})
+        simulation.corner_from({key: value for key, value in environment.items() if key != "SIGNOFF_NETLIST"})
     with pytest.raises(ModelError):
-        model.corner_from(environment | {"SIGNOFF_VDD": "three"})
+        simulation.corner_from(environment | {"SIGNOFF_VDD": "three"})
     with pytest.raises(ModelError):
-        model.corner_from(environment | {"SIGNOFF_HEADER": str(tmp_path / "missing.spice")})
+        simulation.corner_from(environment | {"SIGNOFF_HEADER": str(tmp_path / "missing.spice")})
 
 
 def test_macro_is_taken_without_includes_and_metered_once():
-    text = model.metered_macro()
+    text = decks.metered_macro()
     assert ".include" not in text.lower()
     assert text.count("vpass vin pass_source 0") == 1
     assert ".subckt homeward_rail vin vss en vref vout pg" in text
 
 
+def scratch_corner(tmp_path):
+    return simulation.Corner("tt", 3.0, 27.0, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+PROBE = "Probe\n.include {{header}}\n.include {{netlist}}\nvhold hold 0 {{hold}}\nvsupply vin 0 {vdd}\n"
+
+
+def test_deck_fields_are_filled(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "DECKS", tmp_path)
+    (tmp_path / "probe.sp").write_text(PROBE)
+    text = decks.fill(scratch_corner(tmp_path), "probe", hold="1.5500")
+    assert text.split("\n")[1:] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}",
+                                    "vhold hold 0 1.5500", "vsupply vin 0 {vdd}", ""]
+
+
+def test_deck_fields_must_match(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "DECKS", tmp_path)
+    (tmp_path / "probe.sp").write_text(PROBE)
+    corner = scratch_corner(tmp_path)
+    with pytest.raises(ModelError, match="needs hold"):
+        decks.fill(corner, "probe")
+    with pytest.raises(ModelError, match="no place for drain"):
+        decks.fill(corner, "probe", hold="1.55", drain="1.8")
+    with pytest.raises(ModelError, match="does not exist"):
+        decks.fill(corner, "absent")
+
+
+def test_every_deck_is_filled(tmp_path):
+    corner = scratch_corner(tmp_path)
+    texts = [decks.output_deck(corner), decks.pass_deck(corner, 1.45e-4), decks.amplifier_deck(corner, 0.53),
+             decks.miller_deck(corner), decks.enable_deck(corner), decks.supply_deck(corner),
+             decks.step_deck(corner, True), decks.step_deck(corner, False), decks.wake_deck(corner)]
+    for text in texts:
+        assert "{{" not in text and "}}" not in text
+        assert text.rstrip().endswith(".end")
+    assert "foreach drain 2.0000 1.8000 1.6000" in texts[1]
+    assert "vhold hold 0 dc 1.8700" in texts[2]
+
+
 def test_card_holds_every_parameter():
-    line = model.card({"gm_ea": 3.64595e-05, "cc": 3.22988e-12})
+    line = bench.card({"gm_ea": 3.64595e-05, "cc": 3.22988e-12})
     assert line == ".model homeward_rail_fitted homeward_rail gm_ea=3.64595e-05 cc=3.22988e-12"
 
 
@@ -249,13 +287,13 @@ def test_card_holds_every_parameter():
 def run_model_deck(tmp_path, deck):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the model decks cannot run")
-    if not model.OSDI.is_file():
-        pytest.fail(f"{model.OSDI} is missing: run make build/model.osdi")
-    shutil.copy(model.OSDI, tmp_path / "model.osdi")
+    if not simulation.OSDI.is_file():
+        pytest.fail(f"{simulation.OSDI} is missing: run make build/model.osdi")
+    shutil.copy(simulation.OSDI, tmp_path / "model.osdi")
     shutil.copy(CASES / deck, tmp_path / deck)
     done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0 and not model.errors_of(done.stdout), done.stdout + done.stderr
-    return model.values_of(done.stdout)
+    assert done.returncode == 0 and not simulation.errors_of(done.stdout), done.stdout + done.stderr
+    return simulation.values_of(done.stdout)
 
 
 def test_model_regulates_and_powers_down(tmp_path):

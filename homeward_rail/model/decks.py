@@ -1,0 +1,126 @@
+import re
+
+import numpy as np
+
+from . import ModelError
+from .simulation import OSDI, ROOT
+
+DECKS = ROOT / "benches" / "model"
+FIXTURE = ROOT / "benches" / "fixture.inc"
+SHUNT = ROOT / "benches" / "shunt.inc"
+CARD = "model_card.spice"
+MACRO = "macro.spice"
+FIELD = re.compile(r"\{\{(\w+)\}\}")
+
+# LOAD STEP
+# As benches/loadstep.sp: 0.1 to 10 mA with 1 us edges, up at 10 us and down at 30 us.
+LOW_LOAD = 0.1e-3
+HIGH_LOAD = 10e-3
+EDGE = 1e-6
+STEP_UP = 10e-6
+STEP_DOWN = 30e-6
+STOP = 50e-6
+
+# WAKE-UP
+# As benches/wakeup.sp: EN rises at 2 us with 1 mA drawn.
+WAKE_LOAD = 1e-3
+WAKE_EDGE = 2e-6
+WAKE_STOP = 30e-6
+
+# BIAS START-UP
+# EN rises at 1 us, and the last 2 us give the final currents.
+ENABLE_STOP = 12e-6
+
+# PASS SWEEPS
+# The drain sits at VIN less each of these, which spans VOUT over the load step.
+PASS_DRAINS = (1.0, 1.2, 1.4)
+GATE_POINTS = np.round(np.arange(0.30, 1.201, 0.05), 3)
+
+
+def fill(corner, name, **fields):
+    """The deck benches/model/NAME.sp with each {{field}} filled in; every field must be both given and used."""
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise ModelError(f"{path} does not exist")
+    text = path.read_text()
+    fields = {"header": corner.header, "netlist": corner.netlist, **fields}
+    wanted = set(FIELD.findall(text))
+    missing, unused = sorted(wanted - fields.keys()), sorted(fields.keys() - wanted)
+    if missing:
+        raise ModelError(f"{path} needs {', '.join(missing)}, which the bench does not give")
+    if unused:
+        raise ModelError(f"{path} has no place for {', '.join(unused)}")
+    return FIELD.sub(lambda match: str(fields[match[1]]), text)
+
+
+# MACRO FROM ITS FILES
+# The top-level subcircuits are not cells, so they come from their own files, and the cells only from the netlist.
+
+def top_levels():
+    text = []
+    for name in ("core.spice", "homeward_rail.spice"):
+        lines = (ROOT / "ip" / name).read_text().split("\n")
+        text += [line for line in lines if not line.lower().startswith(".include")]
+    return "\n".join(text)
+
+
+def metered_macro():
+    """The macro with a zero-volt meter in the pass device's source, so its current parts from the rest of VIN's."""
+    metered, count = re.subn(r"(?m)^xpass vin gate vout pass$", "vpass vin pass_source 0\nxpass pass_source gate vout pass",
+                             top_levels())
+    if count != 1:
+        raise ModelError("ip/homeward_rail.spice holds no single line 'xpass vin gate vout pass' to meter")
+    return metered
+
+
+def write_macro(corner):
+    (corner.folder / MACRO).write_text(top_levels())
+    (corner.folder / "metered_macro.spice").write_text(metered_macro())
+
+
+# DECKS
+
+def output_deck(corner):
+    return fill(corner, "output")
+
+
+def pass_deck(corner, light_current):
+    return fill(corner, "pass", drain=f"{corner.vdd - 1.2:.4f}",
+                drains=" ".join(f"{corner.vdd - drop:.4f}" for drop in PASS_DRAINS),
+                gate_points=" ".join(str(float(point)) for point in GATE_POINTS),
+                light_current=f"{light_current:.6e}")
+
+
+def amplifier_deck(corner, vsg_light):
+    return fill(corner, "amplifier", hold=f"{corner.vdd - vsg_light - 0.6:.4f}", hold_low=f"{corner.vdd - 1.8:.4f}",
+                hold_high=f"{corner.vdd - 0.2:.4f}", vsg_light=f"{vsg_light:.6f}")
+
+
+def miller_deck(corner):
+    return fill(corner, "miller")
+
+
+def enable_deck(corner):
+    return fill(corner, "enable", stop=ENABLE_STOP)
+
+
+def supply_deck(corner):
+    return fill(corner, "supply")
+
+
+def device_under_test(model):
+    if model:
+        return "\n".join([".control", f"pre_osdi {OSDI}", ".endc", f".include {CARD}",
+                          "ndut vin 0 en vref vout pg homeward_rail_fitted"])
+    return "\n".join([f".include {MACRO}", "xdut vin 0 en vref vout pg homeward_rail"])
+
+
+def step_deck(corner, model):
+    return fill(corner, "step", fixture=FIXTURE, shunt=SHUNT, dut=device_under_test(model), low_load=LOW_LOAD,
+                high_load=HIGH_LOAD, edge=EDGE, step_up=STEP_UP, step_down=STEP_DOWN, stop=STOP,
+                raw=("model" if model else "transistor") + "_step.raw")
+
+
+def wake_deck(corner):
+    return fill(corner, "wake", fixture=FIXTURE, dut=device_under_test(True), load=WAKE_LOAD, enable_edge=WAKE_EDGE,
+                stop=WAKE_STOP, raw="model_wake.raw")
