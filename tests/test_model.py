@@ -231,15 +231,39 @@ def test_corner_needs_the_whole_environment(tmp_path):
         simulation.corner_from(environment | {"SIGNOFF_HEADER": str(tmp_path / "missing.spice")})
 
 
-def test_macro_is_taken_without_includes_and_metered_once():
-    text = decks.metered_macro()
+def scratch_corner(tmp_path):
+    return simulation.Corner("tt", 3.0, 27.0, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_macro_is_taken_without_includes():
+    text = decks.top_levels()
     assert ".include" not in text.lower()
-    assert text.count("vpass vin pass_source 0") == 1
     assert ".subckt homeward_rail vin vss en vref vout pg" in text
 
 
-def scratch_corner(tmp_path):
-    return simulation.Corner("tt", 3.0, 27.0, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+def test_blocks_of_a_subcircuit_and_of_the_top():
+    text = "x1 a b inner\n.subckt loop a b\nxpass a b\n+ c pass\nxfold a b fold w=2u ; estimate\n.ends loop\nxtop a b loop\n"
+    assert decks.blocks(text, "loop") == ["fold", "pass"]
+    assert decks.blocks(text) == ["inner", "loop"]
+    assert decks.blocks(text, "absent") == []
+
+
+def test_supply_deck_assembles_the_loop(tmp_path):
+    text = decks.supply_deck(scratch_corner(tmp_path))
+    assert decks.blocks(text) == ["bleed", "core", "cout", "pass", "pgood", "uvlo"]
+    assert "vpass vin pass_source 0\nxpass pass_source gate vout pass" in text
+
+
+def test_supply_deck_refuses_a_block_short_or_over(tmp_path, monkeypatch):
+    corner = scratch_corner(tmp_path)
+    loop = decks.top_levels()
+    boost = "xcout vout vss cout\nxboost vin vss ena pb nb ready vout gate boost\n"
+    monkeypatch.setattr(decks, "top_levels", lambda: loop.replace("xcout vout vss cout\n", boost))
+    with pytest.raises(ModelError, match="boost"):
+        decks.supply_deck(corner)
+    monkeypatch.setattr(decks, "top_levels", lambda: loop.replace("xcout vout vss cout\n", ""))
+    with pytest.raises(ModelError, match="cout"):
+        decks.supply_deck(corner)
 
 
 PROBE = "Probe\n.include {{header}}\n.include {{netlist}}\nvhold hold 0 {{hold}}\nvsupply vin 0 {vdd}\n"

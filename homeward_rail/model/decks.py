@@ -64,18 +64,25 @@ def top_levels():
     return "\n".join(text)
 
 
-def metered_macro():
-    """The macro with a zero-volt meter in the pass device's source, so its current parts from the rest of VIN's."""
-    metered, count = re.subn(r"(?m)^xpass vin gate vout pass$", "vpass vin pass_source 0\nxpass pass_source gate vout pass",
-                             top_levels())
-    if count != 1:
-        raise ModelError("ip/homeward_rail.spice holds no single line 'xpass vin gate vout pass' to meter")
-    return metered
+def blocks(text, subcircuit=None):
+    """The subcircuits instanced in text, sorted: at the top level, or inside the named subcircuit."""
+    found, inside = [], subcircuit is None
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = subcircuit is not None and words[1].lower() == subcircuit
+        elif first == ".ends":
+            inside = subcircuit is None
+        elif inside and first.startswith("x"):
+            found.append([word for word in words if "=" not in word][-1].lower())
+    return sorted(found)
 
 
 def write_macro(corner):
     (corner.folder / MACRO).write_text(top_levels())
-    (corner.folder / "metered_macro.spice").write_text(metered_macro())
 
 
 # DECKS
@@ -105,7 +112,15 @@ def enable_deck(corner):
 
 
 def supply_deck(corner):
-    return fill(corner, "supply")
+    """The supply deck, whose own assembly of the macro must hold the blocks of homeward_rail_loop."""
+    text = fill(corner, "supply", macro=MACRO)
+    macro, assembled = blocks(top_levels(), "homeward_rail_loop"), blocks(text)
+    if not macro:
+        raise ModelError("ip/homeward_rail.spice holds no homeward_rail_loop with blocks")
+    if macro != assembled:
+        raise ModelError(f"benches/model/supply.sp assembles {', '.join(assembled)}, but homeward_rail_loop holds "
+                         f"{', '.join(macro)}")
+    return text
 
 
 def device_under_test(model):
