@@ -11,7 +11,7 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
     // only how sharply and how fast the enable and power-good states switch.
 
     // ENABLE
-    parameter real enable_tau = 4.09051e-07 from (0:inf);
+    parameter real enable_tau = 2.99187e-07 from (0:inf);
     parameter real enable_width = 0.05 from (0:inf);
 
     // ERROR AMPLIFIER

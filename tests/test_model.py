@@ -169,13 +169,29 @@ def test_average_of_a_ramp():
         measures.average(time, time, 0.5, 1.5)
 
 
-def test_first_crossing_and_settling():
+def test_first_crossing():
     time = np.linspace(0, 10e-6, 10001)
     signal = 1 - np.exp(-time / 1e-6)
     assert measures.first_crossing(time, signal, 0.5) == pytest.approx(1e-6 * math.log(2), rel=1e-3)
-    assert measures.settle_time(time, signal, 1.0, 0.1, 0) == pytest.approx(1e-6 * math.log(10), rel=1e-3)
     with pytest.raises(ModelError):
         measures.first_crossing(time, signal, 2.0)
+
+
+def test_mean_delay_of_a_lag_and_a_ramp():
+    time = np.linspace(0, 20e-6, 20001)
+    lag = np.where(time < 1e-6, 0.0, 2e-6 * (1 - np.exp(-(time - 1e-6) / 0.5e-6)))
+    ramp = np.clip((time - 1e-6) / 1.2e-6, 0, 1) * 2e-6
+    assert measures.mean_delay(time, lag, 2e-6, 1e-6) == pytest.approx(0.5e-6, rel=1e-3)
+    assert measures.mean_delay(time, ramp, 2e-6, 1e-6) == pytest.approx(0.6e-6, rel=1e-3)
+    assert measures.mean_delay(time, lag, 2e-6, 0) == pytest.approx(1.5e-6, rel=1e-3)
+
+
+def test_mean_delay_rejects_a_dead_bias_or_a_late_start():
+    time = np.linspace(0, 20e-6, 201)
+    with pytest.raises(ModelError):
+        measures.mean_delay(time, np.zeros_like(time), 0.0, 1e-6)
+    with pytest.raises(ModelError):
+        measures.mean_delay(time, np.ones_like(time), 1.0, 25e-6)
 
 
 def wake_waveforms(settle, pg_rise):
@@ -198,6 +214,16 @@ def test_wake_time_rejects_an_output_that_never_settles():
         measures.wake_time(time, vout, np.zeros_like(pg), en, vin)
     with pytest.raises(ModelError):
         measures.wake_time(time, vout * 0.5, pg, en, vin)
+
+
+def test_bias_check_takes_a_started_probe_and_refuses_others():
+    time = np.linspace(0, 30e-6, 3001)
+    started = np.where(time < 2.5e-6, -1e-12, -2e-6)
+    measures.check_bias(time, started)
+    with pytest.raises(ModelError, match="before EN"):
+        measures.check_bias(time, np.full_like(time, -2e-6))
+    with pytest.raises(ModelError, match="before EN"):
+        measures.check_bias(time, np.where(time < 2.5e-6, -1e-12, -0.5e-6))
 
 
 def test_error_pct():
@@ -293,12 +319,14 @@ def test_every_deck_is_filled(tmp_path):
     corner = scratch_corner(tmp_path)
     texts = [decks.output_deck(corner), decks.pass_deck(corner, 1.45e-4), decks.amplifier_deck(corner, 0.53),
              decks.miller_deck(corner), decks.enable_deck(corner), decks.supply_deck(corner),
-             decks.step_deck(corner, True), decks.step_deck(corner, False), decks.wake_deck(corner)]
+             decks.step_deck(corner, True), decks.step_deck(corner, False), decks.wake_deck(corner, True),
+             decks.wake_deck(corner, False)]
     for text in texts:
         assert "{{" not in text and "}}" not in text
         assert text.rstrip().endswith(".end")
     assert "foreach drain 2.0000 1.8000 1.6000" in texts[1]
     assert "vhold hold 0 dc 1.8700" in texts[2]
+    assert "bias_probe" not in texts[-2] and "xprobe xdut.xloop.nb 0 bias_probe" in texts[-1]
 
 
 def test_card_holds_every_parameter():

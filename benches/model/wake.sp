@@ -19,10 +19,12 @@ cpg pg 0 50f
 iset 0 set {iload}
 xload vout 0 set load_sink
 
+.include {{shunt}}
+
 .control
-save v(vout) v(pg) v(vin) v(en)
+save {{vectors}}
 tran 2n {{stop}}
-write {{raw}} v(vout) v(pg) v(vin) v(en)
+write {{raw}} {{vectors}}
 .endc
 
 .end

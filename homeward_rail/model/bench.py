@@ -10,7 +10,7 @@ from .decks import (CARD, ENABLE_STOP, GATE_POINTS, LOW_LOAD, PASS_DRAINS, ampli
                     output_deck, pass_deck, step_deck, supply_deck, wake_deck, write_macro)
 from .fits import (BUFFER_TOP, LAG_TOP, MILLER_TOP, bleed_knee, enable_tau, fit_gate, fit_lag, fit_pass, fit_pole,
                    fit_series_rc, fit_slew)
-from .measures import average, error_pct, first_crossing, settle_time, step_figures, wake_time
+from .measures import average, check_bias, error_pct, first_crossing, mean_delay, step_figures, wake_time
 from .simulation import corner_from, finish, prepare, simulate, start, stop, vectors
 
 PARAMETERS = "model_parameters.json"
@@ -80,7 +80,9 @@ def fit(corner):
     final = [average(time, start_up[name], ENABLE_STOP - 2e-6, ENABLE_STOP) for name in branches]
     if min(final) < 1e-6:
         raise ModelError(f"the bias settles at {min(final) * 1e6:.2f} uA, so it did not start")
-    bias = max(settle_time(time, start_up[name], level, 0.1, edge) for name, level in zip(branches, final)) - edge
+    # The amplifier slews with whatever current the bias gives while it rises, so the enable step stands
+    # where a step of the bias would carry the same charge, and not where the bias settles.
+    bias = max(mean_delay(time, start_up[name], level, edge + lockout) for name, level in zip(branches, final))
 
     # SUPPLY CURRENTS
     supply = simulate(corner, "supply", supply_deck(corner), ["iq_on", "iq_off", "vout_on"])
@@ -128,7 +130,8 @@ def fit(corner):
 
 
 def run(corner):
-    # The transistor step takes the longest, so it runs beside the block simulations, two processes at most.
+    # The transistor step takes the longest, so it runs beside the block simulations and the transistor
+    # wake-up, two processes at most.
     write_macro(corner)
     transistors = start(corner, "transistor_step", step_deck(corner, False))
     try:
@@ -136,26 +139,36 @@ def run(corner):
         (corner.folder / PARAMETERS).write_text(json.dumps(parameters, indent=2) + "\n")
         (corner.folder / CARD).write_text(card(parameters) + "\n")
         simulate(corner, "model_step", step_deck(corner, True))
-        simulate(corner, "model_wake", wake_deck(corner))
+        simulate(corner, "model_wake", wake_deck(corner, True))
+        simulate(corner, "transistor_wake", wake_deck(corner, False))
     except BaseException:
         stop(transistors)
         raise
     finish(corner, transistors)
 
+    # LOAD STEP
     model_step = vectors(corner, "model_step.raw", ["time", "v(vout)"])
     transistor_step = vectors(corner, "transistor_step.raw", ["time", "v(vout)"])
     model_under, model_over = step_figures(model_step["time"], model_step["v(vout)"])
     transistor_under, transistor_over = step_figures(transistor_step["time"], transistor_step["v(vout)"])
+
+    # WAKE-UP
     wake = vectors(corner, "model_wake.raw", ["time", "v(vout)", "v(pg)", "v(vin)", "v(en)"])
-    wake_us = wake_time(wake["time"], wake["v(vout)"], wake["v(pg)"], wake["v(en)"], wake["v(vin)"]) * 1e6
+    model_wake = wake_time(wake["time"], wake["v(vout)"], wake["v(pg)"], wake["v(en)"], wake["v(vin)"])
+    wake = vectors(corner, "transistor_wake.raw", ["time", "v(vout)", "v(pg)", "v(vin)", "v(en)", "i(v.xprobe.vmeter)"])
+    check_bias(wake["time"], wake["i(v.xprobe.vmeter)"])
+    transistor_wake = wake_time(wake["time"], wake["v(vout)"], wake["v(pg)"], wake["v(en)"], wake["v(vin)"])
 
     results = {
         "undershoot_error_pct": error_pct(model_under, transistor_under),
+        "overshoot_error_pct": error_pct(model_over, transistor_over),
+        "wakeup_error_pct": error_pct(model_wake, transistor_wake),
         "model_undershoot_mv": model_under * 1e3,
         "transistor_undershoot_mv": transistor_under * 1e3,
         "model_overshoot_mv": model_over * 1e3,
         "transistor_overshoot_mv": transistor_over * 1e3,
-        "model_wake_us": wake_us,
+        "model_wake_us": model_wake * 1e6,
+        "transistor_wake_us": transistor_wake * 1e6,
     }
     return results, figures, parameters
 

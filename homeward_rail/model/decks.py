@@ -123,11 +123,12 @@ def supply_deck(corner):
     return text
 
 
-def device_under_test(model):
+def device_under_test(model, probe=False):
     if model:
         return "\n".join([".control", f"pre_osdi {OSDI}", ".endc", f".include {CARD}",
                           "ndut vin 0 en vref vout pg homeward_rail_fitted"])
-    return "\n".join([f".include {MACRO}", "xdut vin 0 en vref vout pg homeward_rail"])
+    lines = [f".include {MACRO}", "xdut vin 0 en vref vout pg homeward_rail"]
+    return "\n".join(lines + ["xprobe xdut.xloop.nb 0 bias_probe"] * probe)
 
 
 def step_deck(corner, model):
@@ -136,6 +137,9 @@ def step_deck(corner, model):
                 raw=("model" if model else "transistor") + "_step.raw")
 
 
-def wake_deck(corner):
-    return fill(corner, "wake", fixture=FIXTURE, dut=device_under_test(True), load=WAKE_LOAD, enable_edge=WAKE_EDGE,
-                stop=WAKE_STOP, raw="model_wake.raw")
+def wake_deck(corner, model):
+    """The wake-up of benches/wakeup.sp, on the transistors with its bias probe on nb."""
+    vectors = "v(vout) v(pg) v(vin) v(en)" + ("" if model else " i(v.xprobe.vmeter)")
+    return fill(corner, "wake", fixture=FIXTURE, shunt=SHUNT, dut=device_under_test(model, probe=not model),
+                load=WAKE_LOAD, enable_edge=WAKE_EDGE, stop=WAKE_STOP, vectors=vectors,
+                raw=("model" if model else "transistor") + "_wake.raw")

@@ -45,13 +45,15 @@ def first_crossing(time, signal, level, after=0.0):
     raise ModelError(f"the signal never rises through {level:g} after {after:g} s")
 
 
-def settle_time(time, signal, final, band, after):
-    """Last time after `after` at which signal stands outside final * (1 +- band)."""
+def mean_delay(time, signal, final, after):
+    """Area above signal / final from `after` to the end: the delay of a step to final that carries the same charge."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    outside = (time >= after) & (np.abs(signal - final) > band * abs(final))
-    if not outside.any():
-        return after
-    return time[outside][-1]
+    if final <= 0 or not time[0] <= after < time[-1]:
+        raise ModelError(f"no delay can be taken towards {final:g} from {after:g} s")
+    inside = time > after
+    points = np.concatenate(([after], time[inside]))
+    shortfall = 1 - np.concatenate(([np.interp(after, time, signal)], signal[inside])) / final
+    return np.trapezoid(shortfall, points)
 
 
 def wake_time(time, vout, pg, en, vin):
@@ -69,7 +71,15 @@ def wake_time(time, vout, pg, en, vin):
     return last - enable
 
 
+def check_bias(time, probe):
+    """Refuse a wake-up whose bias probe reads current before EN or none once settled, as benches/wakeup.sp does."""
+    before = abs(average(time, probe, 0.5e-6, 1.5e-6))
+    settled = abs(average(time, probe, 25e-6, 30e-6))
+    if before >= 0.1e-6 or settled <= 1e-6:
+        raise ModelError(f"the bias probe reads {before * 1e6:.3f} uA before EN and {settled * 1e6:.3f} uA settled")
+
+
 def error_pct(model, transistors):
     if transistors <= 0:
-        raise ModelError(f"the transistor undershoot is {transistors * 1e3:.2f} mV, so no error can be taken")
+        raise ModelError(f"the transistors' figure is {transistors:.3g}, so no error against it can be taken")
     return abs(model - transistors) / transistors * 100
