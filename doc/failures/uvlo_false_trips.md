@@ -52,3 +52,7 @@ Once every bench had the node shunt and the stability bench started its operatin
 ## Operating point with the crossed-corner sizes
 
 The failing runs above stopped in the first operating point with NaN on every node, the same failure that some crossed-corner runs of the stb, wakeup and ea benches had shown with the earlier lock-out. Every bench of the whole macro now includes benches/shunt.inc, a 1 TOhm shunt on each node (`.option rshunt=1e12`), which gives the nodes of the powered-down and lock-out paths a DC path and changes no working figure by a visible amount. With it, the stb bench at slow_cold converged in all 10 mismatch samples at 0 mA, and the dcreg bench at tt in all 20 samples, where sample 8 had failed without the shunt (`signoff sim signoff/homeward_rail.toml stb --corner slow_cold,tt --at iload=0 --at cdomain=0` and `... dcreg --corner tt`, extracted core). The leakage benches pd and uvlo carry no shunt, since it would add picoamperes a node to the currents they measure.
+
+## Mirror wells tied to their sources
+
+The mirror devices later moved into n-wells of their own, tied to their sources, to mend the operating point without the node shunt (doc/failures/operating_point_without_shunt.md). With no body effect on either device, the EN rise at slow_low_rc reads 0.283 us against 0.3 us, and every other lock-out row holds at the five crossed corners, with the lowest rising threshold at 1.930 V, the lowest falling threshold at 1.814 V and the least hysteresis at 0.115 V, all at fast_cold_high_rc (`signoff sim build/crossings/crossings.toml uvlo --corner fast_hot_low_vin,slow_cold_high_vin,slow_low_rc,fast_high_rc,fast_cold_high_rc -j 2`, schematic, 20 samples). The EN-rise row at slow_low_rc is met with 17 ns to spare, so it left signoff/pending. doc/crossings.md still holds the earlier run until `make crossings` is run again.
