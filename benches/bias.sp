@@ -11,7 +11,8 @@ renable enable en 1k
 xbias vin 0 en enb pb nb bias
 
 * PB LOAD
-* The macro's pb gates, 276 um2: ea tail and cascode source, buffer source, pgood tail, load and sink source.
+* The macro's pb gates, 288 um2: ea tail and cascode source, buffer source, pgood tail, load and sink source,
+* boost replica source and keeper.
 * The sense device stands for the ea cascode source, and the other drains sit where the macro holds them saturated.
 xpsense psense pb vin vin sg13_hv_pmos w=4u l=4u
 vpsense psense 0 1.2
@@ -19,10 +20,12 @@ xptail pload pb vin vin sg13_hv_pmos w=16u l=4u ng=4
 xpsource pload pb vin vin sg13_hv_pmos w=40u l=4u ng=10
 xppgood pload pb vin vin sg13_hv_pmos w=8u l=4u ng=2
 xppgood_sink pload pb vin vin sg13_hv_pmos w=1u l=4u
+xpboost_replica pload pb vin vin sg13_hv_pmos w=1u l=8u
+xpboost_keep pload pb vin vin sg13_hv_pmos w=1u l=4u
 vpload pload 0 1.2
 
 * NB LOAD
-* The macro's nb gates, 600 um2: ea fold sinks and cascode-bias sink, bleed sink.
+* The macro's nb gates, 608 um2: ea fold sinks and cascode-bias sink, bleed sink, boost droop sink.
 * The sense device stands for the cascode-bias sink, and the fold sinks keep their 0.35 V drains.
 xnsense nsense nb 0 0 sg13_hv_nmos w=2u l=4u
 vnsense nsense 0 1.2
@@ -30,6 +33,7 @@ xnfold1 nfold nb 0 0 sg13_hv_nmos w=18u l=12u ng=2
 xnfold2 nfold nb 0 0 sg13_hv_nmos w=18u l=12u ng=2
 vnfold nfold 0 0.35
 xnbleed nbleed nb 0 0 sg13_hv_nmos w=40u l=4u ng=20
+xnboost nbleed nb 0 0 sg13_hv_nmos w=1u l=8u
 vnbleed nbleed 0 1.2
 
 * WIRES

@@ -18,7 +18,7 @@ vreference reference 0 0.6
 rreference reference ref 10k
 vgate gate 0 {vdd-0.9}
 xbias vin 0 en enb pb nb bias
-xpgood vin 0 en enb pb ref pgr pgf gate pg pgood
+xpgood vin 0 en enb pb ref pgr pgf gate pg ready pgood
 cpg pg 0 50f
 
 * bias sense unit

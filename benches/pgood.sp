@@ -20,7 +20,7 @@ vreference reference 0 0.6
 rreference reference ref 10k
 vgate gate 0 {vdd-0.9}
 xbias vin 0 en enb pb nb bias
-xpgood vin_pgood 0 en enb pb ref pgr pgf gate pg pgood
+xpgood vin_pgood 0 en enb pb ref pgr pgf gate pg ready pgood
 * bias sense unit
 xsense sense pb vin vin sg13_hv_pmos w=4u l=4u
 vsense sense 0 1.2
@@ -35,7 +35,7 @@ vout2 vout2 0 pwl(0 0 5u 0 50u 1.19)
 xdivider2 vout2 fb2 pgr2 pgf2 0 divider
 vgate2 gate2 0 pwl(0 {vdd} 100u {vdd} 150u {vdd-1.0} 200u {vdd-1.0} 200.01u {vdd} 205u {vdd} 206u {vdd-0.9})
 xbias2 vin 0 en2 enb2 pb2 nb2 bias
-xpgood2 vin_pgood2 0 en2 enb2 pb2 ref pgr2 pgf2 gate2 pg2 pgood
+xpgood2 vin_pgood2 0 en2 enb2 pb2 ref pgr2 pgf2 gate2 pg2 ready2 pgood
 cpg2 pg2 0 50f
 * pass device stand-in, which reads the trip current
 xpass pass_drain gate2 vin vin sg13_hv_pmos w=3000u l=0.4u ng=300
@@ -66,7 +66,7 @@ let fall_v = vout_fall
 meas tran hold_first max v(pg2) from=0 to=100u
 meas tran hold_rewake max v(pg2) from=200.05u to=205u
 let hold_pg_v = max(hold_first, hold_rewake)
-meas tran ready_at when v(xpgood2.ready)=half rise=1
+meas tran ready_at when v(ready2)=half rise=1
 meas tran pass_at_trip find i(vpass) at=ready_at
 meas tran gate_at_trip find v(gate2) at=ready_at
 let trip_ua = abs(pass_at_trip)*1e6

@@ -60,10 +60,15 @@ let vout_masked = v(vout) * after + 10 * (1 - after)
 let vout_after_pg = vecmin(vout_masked)
 let pg_us = (t_first - t_enable) * 1e6
 echo "pg_us = $&pg_us"
+
+* HIGHEST VOUT AFTER EN RISES
+let enabled = time gt t_enable
+let vout_peak = vecmax(v(vout) * enabled)
 if $ibias_op gt 1
   if t_first gt 0
     echo "vout_after_pg_v = $&vout_after_pg"
   end
+  echo "vout_peak_v = $&vout_peak"
 end
 .endc
 

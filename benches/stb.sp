@@ -13,7 +13,7 @@ vref reference 0 0.6
 rref reference vref 1k
 
 * LOOP AND LOAD
-xdut vin 0 en vref vout pg fb fbin homeward_rail_loop
+xdut vin 0 en vref vout pg fb fbin vout homeward_rail_loop
 xprobe xdut.nb 0 bias_probe
 cpg pg 0 50f
 cdomain vout 0 {cdomain}

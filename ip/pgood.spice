@@ -1,4 +1,4 @@
-.subckt pgood vin vss en enb pb ref pgr pgf gate pg
+.subckt pgood vin vss en enb pb ref pgr pgf gate pg ready
 
 * TAP SELECT
 * PG low compares pgr (rising threshold), PG high compares pgf (falling threshold). The tap swap
