@@ -33,8 +33,10 @@ xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 .include shunt.inc
 
 * The nodeset starts the first operating point at regulation. Without it one mismatch sample at a
-* crossed corner failed every gmin and source step with no load.
-.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6
+* crossed corner failed every gmin and source step with no load. The pgood latch holds at DC either
+* way, so it starts released, as after every wake-up. Started low, the first operating point at
+* slow_hot and 0.1 mA went to VOUT at VIN.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(xdut.ready)={vdd}
 
 .control
 op
@@ -42,6 +44,8 @@ let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 echo "vout_op_v = $&vout_op"
+let ready_op = v(xdut.ready)
+echo "ready_op_v = $&ready_op"
 * The sweep starts a decade below the first pole, near 1 Hz, so the post sees the loop's sign.
 * A start at 10 mHz lost its pivots in the sparse solver at slow_cold with the extracted amplifier
 * and read a flat 0 dB above 100 Hz.

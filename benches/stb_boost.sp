@@ -35,7 +35,9 @@ vgate_replica gate_replica 0 {vdd-0.6}
 
 .include shunt.inc
 
-.nodeset v(vout)=1.2 v(fb)=0.6 v(sense)=1.2
+* The pgood latch holds at DC either way. The nodeset starts it released, as after every wake-up,
+* and VOUT at regulation.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(sense)=1.2 v(xdut.ready)={vdd}
 
 .control
 op
@@ -43,6 +45,8 @@ let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6
 let vout_op = v(vout)
 echo "ibias_ua = $&ibias_ua"
 echo "vout_op_v = $&vout_op"
+let ready_op = v(xdut.ready)
+echo "ready_op_v = $&ready_op"
 * The boost loop has no gain at DC, so the sweep starts well under its lower crossing.
 if ibias_ua gt 1
   ac dec 50 0.1 1g

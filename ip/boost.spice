@@ -47,13 +47,25 @@ xrelease_input release_mirror release_mirror vin vin sg13_hv_pmos w=0.5u l=0.5u 
 xrelease_output gate_local release_mirror vin vin sg13_hv_pmos w=65u l=0.5u ng=5 ; 130 times, outruns the buffer's 20 uA follower
 
 * HOLD
-* Both outputs stay off until ready, and couple is parked at VIN while en is low, so the charge
-* the capacitor takes when VOUT collapses at EN fall never reaches the gate.
+* Both outputs stay off until ready, and couple and vbn are parked at VSS while en is low, so the
+* charge the capacitor takes when VOUT collapses at EN fall never reaches the gate and the pair
+* draws nothing. couple parked at VIN drew 115 uA through xrelease_gate at fast_hot.
 xready_p ready_b ready_local vin vin sg13_hv_pmos w=1u l=0.5u       ; minimum inverter
 xready_n ready_b ready_local vss vss sg13_hv_nmos w=0.5u l=0.5u     ; minimum inverter
 xdroop_hold droop_mirror ready_b vss vss sg13_hv_nmos w=1u l=0.5u   ; shorts the droop output mirror
-xrelease_hold release_mirror ready_local vin vin sg13_hv_pmos w=1u l=0.5u   ; shorts the release output mirror
-xpark couple en vin vin sg13_hv_pmos w=1u l=0.5u                    ; holds couple at VIN in power-down
+xenable_p enable_b en vin vin sg13_hv_pmos w=1u l=0.5u              ; minimum inverter
+xenable_n enable_b en vss vss sg13_hv_nmos w=0.5u l=0.5u            ; minimum inverter
+xpark couple enable_b vss vss sg13_hv_nmos w=1u l=0.5u              ; holds couple at VSS in power-down
+xpark_bias vbn enable_b vss vss sg13_hv_nmos w=0.5u l=0.5u          ; holds xdroop_gate off in power-down
+
+* RELEASE ARMING
+* The release path stays off for about 3 us after ready, until the wake-up ramp of VOUT is over.
+* Armed at ready, it held the gate up against the ramp while the amplifier wound down, and VOUT
+* then overshot to 1.266 V after a 0.2 us power-down at 10 mA.
+xrelease_hold release_mirror arm vin vin sg13_hv_pmos w=1u l=0.5u   ; shorts the release output mirror until arm nears VIN
+xarm_charge arm pb vin vin sg13_hv_pmos w=1u l=16u                  ; a sixteenth of a pb unit, no current once arm is at VIN
+xarm_reset arm ready_b vss vss sg13_hv_nmos w=0.5u l=0.5u           ; empties arm until ready
+xarm_delay arm vss cap_cmim w=11.5u l=11.5u                         ; 0.2 pF, 3 us at 0.12 uA
 
 * WIRE LOADS
 * Estimate: sense is a 200 um Metal2 spur, 0.5 um wide, off the VOUT strap.
@@ -77,5 +89,7 @@ crelease_mirror release_mirror vss 3f
 climit limit vss 2f
 ccascode_drain cascode_drain vss 2f
 cready_b ready_b vss 2f
+cenable_b enable_b vss 2f
+carm arm vss 2f
 
 .ends boost
