@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from homeward_rail.model import ModelError, bench, decks, fits, measures, simulation
+from homeward_rail.model import ModelError, bench, boost, decks, fits, measures, simulation
 
 CASES = Path(__file__).parent / "cases"
 THERMAL = 0.02585
@@ -136,6 +136,147 @@ def test_enable_tau_reaches_the_gating_point_after_both_delays():
         fits.enable_tau(-0.1e-6, 0.9e-6)
 
 
+# BOOST FITS
+
+BOOST = {"droop_specific": 1.6e-5, "droop_pinch": 1.05, "droop_slope": 0.038, "droop_theta": 10.0,
+         "release_specific": 5.7e-7, "release_pinch": 1.11, "release_slope": 0.094, "release_theta": 0.033,
+         "droop_gain": 17.0, "droop_limit": 2e-6, "droop_keep": 1.75, "release_gain": 160.0, "release_limit": 2.9e-6,
+         "release_keep": 2.5, "limit_sharpness": 1.5, "dead_width": 1e-9,
+         "cascode_specific": 7.3e-6, "cascode_pinch": 0.83, "cascode_slope": 0.086, "cascode_sharpness": 5.0,
+         "release_conductance": 2.4e-3, "headroom_sharpness": 2.0}
+SOURCE_GATE = np.linspace(0.0, 1.9, 381)
+COUPLE = np.linspace(0.2, 2.5, 461)
+
+
+def boost_sweep(parameters, source_gate=0.52):
+    droop_leg, release_leg = boost.pair_legs(COUPLE, parameters)
+    drive = boost.gate_current(*boost.path_drives(droop_leg, release_leg, parameters), source_gate, parameters)
+    return droop_leg - release_leg, drive
+
+
+def test_cascode_fit_recovers_its_parameters():
+    current = boost.limited(35e-6, boost.cascode_current(SOURCE_GATE, BOOST), BOOST["cascode_sharpness"])
+    found, error = boost.fit_cascode(SOURCE_GATE, current)
+    assert error < 1e-3
+    for name in ("cascode_pinch", "cascode_slope", "cascode_sharpness"):
+        assert found[name] == pytest.approx(BOOST[name], rel=0.02)
+
+
+def test_cascode_fit_rejects_an_output_that_stays_on():
+    with pytest.raises(ModelError):
+        boost.fit_cascode(SOURCE_GATE, np.full_like(SOURCE_GATE, 35e-6))
+    with pytest.raises(ModelError):
+        boost.fit_cascode(SOURCE_GATE[:-1], np.full_like(SOURCE_GATE, 35e-6))
+
+
+def test_headroom_fit_recovers_its_parameters():
+    current = boost.limited(470e-6, boost.headroom_current(SOURCE_GATE, BOOST), BOOST["headroom_sharpness"])
+    found, error = boost.fit_headroom(SOURCE_GATE, current)
+    assert error < 1e-3
+    assert found["release_conductance"] == pytest.approx(2.4e-3, rel=0.01)
+    assert found["headroom_sharpness"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_headroom_fit_rejects_a_garbled_sweep():
+    current = boost.limited(470e-6, boost.headroom_current(SOURCE_GATE, BOOST), 2.0)
+    with pytest.raises(ModelError):
+        boost.fit_headroom(SOURCE_GATE, current[::-1])
+    with pytest.raises(ModelError):
+        boost.fit_headroom(SOURCE_GATE, np.where(SOURCE_GATE > 1.0, np.nan, current))
+
+
+def test_pair_fit_reproduces_the_pair_and_both_paths():
+    pair, drive = boost_sweep(BOOST)
+    stages = {name: BOOST[name] for name in BOOST if name not in boost.PAIR_NAMES}
+    found, pair_error, drive_error = boost.fit_pair(COUPLE, pair, drive, 0.52, stages, 0.0309)
+    assert pair_error < 0.01 and drive_error < 0.01
+    refitted_pair, refitted_drive = boost_sweep(stages | found)
+    near = np.abs(COUPLE - 1.1) < 0.3
+    assert np.abs(refitted_pair - pair)[near].max() < 0.02 * np.abs(pair[near]).max()
+    assert np.abs(refitted_drive - drive).max() < 0.02 * np.abs(drive).max()
+
+
+def test_pair_fit_rejects_a_pair_without_rest_or_drive():
+    pair, drive = boost_sweep(BOOST)
+    stages = {name: BOOST[name] for name in BOOST if name not in boost.PAIR_NAMES}
+    with pytest.raises(ModelError):
+        boost.fit_pair(COUPLE, np.abs(pair), drive, 0.52, stages, 0.0309)
+    with pytest.raises(ModelError):
+        boost.fit_pair(COUPLE, pair, np.zeros_like(drive), 0.52, stages, 0.0309)
+
+
+def test_edges_of_a_ramp():
+    time = np.array([0, 1, 2, 3, 4, 5, 6, 7.0])
+    signal = np.array([1, 1, 0.5, 0, 0, 0, 1, 1.0])
+    assert measures.edges(time, signal) == [(1.0, 3.0, 5.0, -1.0), (5.0, 6.0, 7.0, 1.0)]
+
+
+def ramp_run(parameters, droop_lag, release_lag):
+    corners = [(0, 1.2), (1e-6, 1.2), (1.1e-6, 1.1), (4e-6, 1.1), (4.1e-6, 1.2), (7e-6, 1.2), (8e-6, 1.1),
+               (11e-6, 1.1), (12e-6, 1.2), (15e-6, 1.2)]
+    time = np.unique(np.concatenate([np.linspace(0, 15e-6, 7501), [moment for moment, _ in corners]]))
+    sense = np.interp(time, *zip(*corners))
+    couple = boost.couple_response(time, sense, parameters, 4.4e-12)
+    droop, release = boost.path_drives(*boost.pair_legs(couple, parameters), parameters)
+    drive = boost.gate_current(boost.lagged(time, droop, droop_lag), boost.lagged(time, release, release_lag), 0.52,
+                              parameters)
+    return time, sense, drive
+
+
+def test_lag_fit_recovers_both_lags():
+    time, sense, drive = ramp_run(BOOST, 20e-9, 50e-9)
+    droop_lag, release_lag, worst = boost.fit_lags(time, sense, drive, 0.52, BOOST, 4.4e-12)
+    assert droop_lag == pytest.approx(20e-9, rel=0.05)
+    assert release_lag == pytest.approx(50e-9, rel=0.05)
+    assert worst < 0.01
+
+
+def test_lag_fit_rejects_a_run_without_peaks():
+    time, sense, drive = ramp_run(BOOST, 20e-9, 50e-9)
+    with pytest.raises(ModelError):
+        boost.fit_lags(time, sense, np.zeros_like(drive), 0.52, BOOST, 4.4e-12)
+    with pytest.raises(ModelError):
+        boost.fit_lags(time, np.full_like(sense, 1.2), drive, 0.52, BOOST, 4.4e-12)
+
+
+# FEED-FORWARD FIT
+
+def feedforward_run(cff, sink, tau):
+    corners = decks.feed_ramps(2.5)
+    time = np.unique(np.concatenate([np.linspace(0, corners[-1][0], 60001), [moment for moment, _ in corners]]))
+    vin = np.interp(time, *zip(*corners))
+    current = np.zeros_like(time)
+    settled = np.minimum(cff * np.gradient(vin, time), sink)
+    settled[np.abs(np.gradient(vin, time)) < 1] = 0
+    for index in range(1, len(time)):
+        decay = math.exp(-(time[index] - time[index - 1]) / tau)
+        current[index] = decay * current[index - 1] + (1 - decay) * settled[index]
+    return time, vin, current
+
+
+def test_feedforward_fit_recovers_cff_sink_and_slope():
+    found, error = fits.fit_feedforward(*feedforward_run(2.4e-12, 1e-6, 0.1e-6))
+    assert error < 0.02
+    assert found["cff"] == pytest.approx(2.4e-12, rel=0.02)
+    assert found["ff_sink"] == pytest.approx(1e-6, rel=0.02)
+    assert found["ff_slope"] == pytest.approx(0.1e-6 * 1e-6 / (2.4e-12 * math.log(2)), rel=0.05)
+
+
+def test_feedforward_fit_rejects_a_current_against_the_slope():
+    time, vin, current = feedforward_run(2.4e-12, 1e-6, 0.1e-6)
+    with pytest.raises(ModelError):
+        fits.fit_feedforward(time, vin, -current)
+    with pytest.raises(ModelError):
+        fits.fit_feedforward(time, np.full_like(vin, 2.5), current)
+
+
+def test_feed_ramps_stay_inside_the_supply_range():
+    for vdd in (2.5, 3.0, 3.3):
+        levels = [level for _, level in decks.feed_ramps(vdd)]
+        assert min(levels) >= 2.5 - 1e-9 and max(levels) <= 3.3 + 1e-9
+        assert levels[0] == levels[-1] == vdd
+
+
 # MEASURES
 
 STEP_TIME = np.linspace(0, 50e-6, 50001)
@@ -226,6 +367,22 @@ def test_bias_check_takes_a_started_probe_and_refuses_others():
         measures.check_bias(time, np.where(time < 2.5e-6, -1e-12, -0.5e-6))
 
 
+def test_arm_delay_from_ready_to_half_the_release():
+    time = np.linspace(0, 52e-6, 52001)
+    ready = np.where(time >= 2e-6, 2.5, 0.0)
+    current = np.where(time >= 5e-6, 400e-6 * (1 - np.exp(-(time - 5e-6) / 0.1e-6)), 0.0)
+    assert measures.arm_delay(time, ready, current, 2.5) == pytest.approx(3e-6 + 0.1e-6 * math.log(2), rel=1e-3)
+
+
+def test_arm_delay_rejects_a_release_on_before_ready():
+    time = np.linspace(0, 52e-6, 52001)
+    ready = np.where(time >= 2e-6, 2.5, 0.0)
+    with pytest.raises(ModelError):
+        measures.arm_delay(time, ready, np.full_like(time, 400e-6), 2.5)
+    with pytest.raises(ModelError):
+        measures.arm_delay(time, ready, np.zeros_like(time), 2.5)
+
+
 def test_error_pct():
     assert measures.error_pct(0.0825, 0.0886) == pytest.approx(6.885, rel=1e-3)
     assert measures.error_pct(0.0947, 0.0886) == pytest.approx(6.885, rel=1e-3)
@@ -276,16 +433,16 @@ def test_blocks_of_a_subcircuit_and_of_the_top():
 
 def test_supply_deck_assembles_the_loop(tmp_path):
     text = decks.supply_deck(scratch_corner(tmp_path))
-    assert decks.blocks(text) == ["bleed", "core", "cout", "pass", "pgood", "uvlo"]
+    assert decks.blocks(text) == ["bleed", "boost", "core", "cout", "pass", "pgood", "uvlo"]
     assert "vpass vin pass_source 0\nxpass pass_source gate vout pass" in text
 
 
 def test_supply_deck_refuses_a_block_short_or_over(tmp_path, monkeypatch):
     corner = scratch_corner(tmp_path)
     loop = decks.top_levels()
-    boost = "xcout vout vss cout\nxboost vin vss ena pb nb ready vout gate boost\n"
-    monkeypatch.setattr(decks, "top_levels", lambda: loop.replace("xcout vout vss cout\n", boost))
-    with pytest.raises(ModelError, match="boost"):
+    extra = "xcout vout vss cout\nxclamp vin vss vout clamp\n"
+    monkeypatch.setattr(decks, "top_levels", lambda: loop.replace("xcout vout vss cout\n", extra))
+    with pytest.raises(ModelError, match="clamp"):
         decks.supply_deck(corner)
     monkeypatch.setattr(decks, "top_levels", lambda: loop.replace("xcout vout vss cout\n", ""))
     with pytest.raises(ModelError, match="cout"):
@@ -320,13 +477,16 @@ def test_every_deck_is_filled(tmp_path):
     texts = [decks.output_deck(corner), decks.pass_deck(corner, 1.45e-4), decks.amplifier_deck(corner, 0.53),
              decks.miller_deck(corner), decks.enable_deck(corner), decks.supply_deck(corner),
              decks.step_deck(corner, True), decks.step_deck(corner, False), decks.wake_deck(corner, True),
-             decks.wake_deck(corner, False)]
+             decks.wake_deck(corner, False), decks.boost_deck(corner, 0.52), decks.ready_deck(corner),
+             decks.feedforward_deck(corner, 0.53, 1.35)]
     for text in texts:
         assert "{{" not in text and "}}" not in text
         assert text.rstrip().endswith(".end")
     assert "foreach drain 2.0000 1.8000 1.6000" in texts[1]
     assert "vhold hold 0 dc 1.8700" in texts[2]
-    assert "bias_probe" not in texts[-2] and "xprobe xdut.xloop.nb 0 bias_probe" in texts[-1]
+    assert "bias_probe" not in texts[-5] and "xprobe xdut.xloop.nb 0 bias_probe" in texts[-4]
+    assert "vgate gate 0 dc 2.4800 ac 0" in texts[-3]
+    assert "vhold vin out dc 1.8800" in texts[-1] and "pwl(0 3.0000 2e-06 3.0000 7e-06 2.5000" in texts[-1]
 
 
 def test_card_holds_every_parameter():
@@ -362,3 +522,10 @@ def test_model_power_good_thresholds(tmp_path):
     found = run_model_deck(tmp_path, "model_pg.sp")
     assert found["pg_rise_v"] == pytest.approx(0.6 / 0.538461, abs=5e-3)
     assert found["pg_fall_v"] == pytest.approx(0.6 / 0.615384, abs=5e-3)
+
+
+def test_boost_and_feed_forward_cut_the_steps(tmp_path):
+    found = run_model_deck(tmp_path, "model_paths.sp")
+    assert found["overshoot"] < 0.8 * found["overshoot_bare"]
+    assert found["undershoot"] < found["undershoot_bare"]
+    assert found["line_deviation"] < 0.8 * found["line_deviation_bare"]

@@ -12,7 +12,7 @@ xbias vin 0 en enb pb nb bias
 * VOUT is held at 1.2 V and the amplifier output by vhold, at the level that gives the pass device
 * its light-load source-gate voltage through the buffer. The divider follows VOUT plus vdifference,
 * so the transconductance holds the divider's delay. A closed loop here lands in a wrong operating
-* point at some corners.
+* point at some corners. The pgood replica and the boost, at rest with ready high, load the gate.
 vout vout 0 1.2
 vdifference vout_held vout dc 0 ac 0
 xdivider vout_held fb pgr pgf 0 divider
@@ -22,7 +22,8 @@ vinject out hold dc 0 ac 0
 vbuffer_meter vin buffer_supply 0
 xbuffer buffer_supply 0 en pb out gate buffer
 xpass vin gate vout pass
-xpgood vin 0 en enb pb ref pgr pgf gate pg pgood
+xpgood vin 0 en enb pb ref pgr pgf gate pg ready pgood
+xboost vin 0 en pb nb vin vout gate boost
 
 * SWING COPY
 vswing fb_swing ref dc 0

@@ -5,7 +5,8 @@ Homeward-Rail model bench, supply currents
 
 vsupply supply 0 {vdd}
 rsupply supply vin 0.5
-venable enable 0 {vdd}
+* EN falls at 1 us of the transient, after the operating point at regulation.
+venable enable 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.01u 0)
 renable enable en 1k
 vreference reference 0 0.6
 rreference reference vref 1k
@@ -21,7 +22,8 @@ vpass vin pass_source 0
 xpass pass_source gate vout pass
 xbleed vout 0 nb bleed
 xcout vout 0 cout
-xpgood vin 0 ena enb pb vref pgr pgf gate pg pgood
+xpgood vin 0 ena enb pb vref pgr pgf gate pg ready pgood
+xboost vin 0 ena pb nb ready vout gate boost
 
 .control
 op
@@ -30,11 +32,14 @@ echo "iq_on = $&iq_on"
 echo "vout_on = $&v(vout)"
 
 * POWER-DOWN
-alter venable dc = 0
-op
-let iq_off = abs(i(vsupply)) - abs(i(vpass))
+* With the boost in the macro, a power-down operating point finds no solution at tt, so the current
+* is read from a transient once EN has been low for 9 us.
+save i(vsupply) i(vpass) v(vout)
+tran 10n 20u
+meas tran supply_off avg i(vsupply) from=10u to=20u
+meas tran pass_off avg i(vpass) from=10u to=20u
+let iq_off = abs(supply_off) - abs(pass_off)
 echo "iq_off = $&iq_off"
-echo "vout_off = $&v(vout)"
 .endc
 
 .end

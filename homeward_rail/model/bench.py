@@ -6,11 +6,14 @@ import sys
 import numpy as np
 
 from . import ModelError
-from .decks import (CARD, ENABLE_STOP, GATE_POINTS, LOW_LOAD, PASS_DRAINS, amplifier_deck, enable_deck, miller_deck,
-                    output_deck, pass_deck, step_deck, supply_deck, wake_deck, write_macro)
-from .fits import (BUFFER_TOP, LAG_TOP, MILLER_TOP, bleed_knee, enable_tau, fit_gate, fit_lag, fit_pass, fit_pole,
-                   fit_series_rc, fit_slew)
-from .measures import average, check_bias, error_pct, first_crossing, mean_delay, step_figures, wake_time
+from .boost import fit_cascode, fit_headroom, fit_lags, fit_pair
+from .decks import (CARD, ENABLE_STOP, GATE_POINTS, LOW_LOAD, PASS_DRAINS, amplifier_deck, boost_deck,
+                    enable_deck, feedforward_deck, miller_deck, output_deck, pass_deck, ready_deck, step_deck, supply_deck,
+                    wake_deck, write_macro)
+from .fits import (BUFFER_TOP, LAG_TOP, MILLER_TOP, bleed_knee, enable_tau, fit_feedforward, fit_gate, fit_lag, fit_pass,
+                   fit_pole, fit_series_rc, fit_slew)
+from .measures import (arm_delay, average, check_bias, error_pct, first_crossing, mean_delay, step_figures,
+                       wake_time)
 from .simulation import corner_from, finish, prepare, simulate, start, stop, vectors
 
 PARAMETERS = "model_parameters.json"
@@ -64,6 +67,32 @@ def fit(corner):
     swing = vectors(corner, "amplifier_swing.raw", ["headroom", "v(out_swing)"])
     gain, pole, residuals["buffer"] = fit_pole(held["frequency"], held["v(gate)"] / held["v(out)"], BUFFER_TOP)
 
+    # LINE FEED-FORWARD
+    simulate(corner, "feedforward", feedforward_deck(corner, passed["vsg_light"], amplifier["buffer_shift"]))
+    line = vectors(corner, "feedforward.raw", ["time", "v(vin)", "i(current)"])
+    feedforward, residuals["feedforward"] = fit_feedforward(line["time"], line["v(vin)"], line["i(current)"])
+
+    # BOOST
+    # The outputs are fitted at the light-load gate level, where the droop path is strongest.
+    boost_values = simulate(corner, "boost", boost_deck(corner, passed["vsg_light"]), ["c_couple", "c_boost_gate"])
+    sweep = vectors(corner, "boost_droop.raw", ["source_gate", "i(drive)"])
+    cascode, residuals["cascode"] = fit_cascode(sweep["source_gate"], -sweep["i(drive)"])
+    sweep = vectors(corner, "boost_release.raw", ["source_gate", "i(drive)"])
+    headroom, residuals["headroom"] = fit_headroom(sweep["source_gate"], sweep["i(drive)"])
+    sweep = vectors(corner, "boost_couple.raw", ["v(couple)", "i(pair)", "i(drive)"])
+    pair, residuals["pair"], residuals["boost_drive"] = fit_pair(sweep["v(couple)"], sweep["i(pair)"], sweep["i(drive)"],
+                                                                passed["vsg_light"], cascode | headroom,
+                                                                corner.thermal_voltage)
+    boost = cascode | headroom | pair
+    ramps = vectors(corner, "boost_ramps.raw", ["time", "v(ramp)", "i(drive)", "i(arming)", "v(armed_ready)"])
+    droop_lag, release_lag, residuals["boost_peak"] = fit_lags(ramps["time"], ramps["v(ramp)"], ramps["i(drive)"],
+                                                               passed["vsg_light"], boost, boost_values["c_couple"])
+    armed = arm_delay(ramps["time"], ramps["v(armed_ready)"], ramps["i(arming)"], corner.vdd)
+    hold = simulate(corner, "ready", ready_deck(corner), ["ready_low", "ready_vsg"])
+    if hold["ready_low"] > corner.vdd / 2 or not 0 < hold["ready_vsg"] < passed["vsg_light"]:
+        raise ModelError(f"the pgood hold releases at {hold['ready_vsg']:.3f} V of source-gate voltage, "
+                         f"not between 0 and the light load's {passed['vsg_light']:.3f} V")
+
     # MILLER NETWORK
     simulate(corner, "miller", miller_deck(corner))
     miller = vectors(corner, "miller.raw", ["frequency", "impedance"])
@@ -101,15 +130,23 @@ def fit(corner):
         "ea_rest": amplifier["ea_rest"],
         "ea_headroom": float(swing["headroom"].min()),
         "ea_floor": float(swing["v(out_swing)"].min()),
+        **feedforward,
         "cc": cc,
         "rz": rz,
         "buffer_shift": amplifier["buffer_shift"],
         "buffer_current": amplifier["buffer_current"],
-        "buffer_gm": 2 * np.pi * pole * passed["c_gate"],
+        "buffer_gm": 2 * np.pi * pole * (passed["c_gate"] + boost_values["c_boost_gate"]),
         "buffer_gain": gain,
         **pass_parameters,
         **gate_parameters,
         "c_gate_drain": passed["c_gate_drain"],
+        "c_couple": boost_values["c_couple"],
+        "c_boost_gate": boost_values["c_boost_gate"],
+        **boost,
+        "droop_lag": droop_lag,
+        "release_lag": release_lag,
+        "ready_vsg": hold["ready_vsg"],
+        "arm_delay": armed,
         "cout": output["c_others"] + passed["c_drain"] - passed["c_gate_drain"],
         "ibleed": output["ibleed"],
         "bleed_knee": bleed_knee(output["ibleed_low"] / output["ibleed"]),

@@ -36,6 +36,14 @@ ENABLE_STOP = 12e-6
 PASS_DRAINS = (1.0, 1.2, 1.4)
 GATE_POINTS = np.round(np.arange(0.30, 1.201, 0.05), 3)
 
+# LINE RAMPS
+# VIN moves by FEED_SWING at each slope, up and back or down and back, within the 2.5 to 3.3 V range.
+FEED_SLOPES = (0.1e6, 0.2e6, 0.4e6, 0.8e6)
+FEED_SWING = 0.5
+FEED_HOLD = 4e-6
+FEED_START = 2e-6
+VIN_TOP = 3.3
+
 
 def fill(corner, name, **fields):
     """The deck benches/model/NAME.sp with each {{field}} filled in; every field must be both given and used."""
@@ -101,6 +109,36 @@ def pass_deck(corner, light_current):
 def amplifier_deck(corner, vsg_light):
     return fill(corner, "amplifier", hold=f"{corner.vdd - vsg_light - 0.6:.4f}", hold_low=f"{corner.vdd - 1.8:.4f}",
                 hold_high=f"{corner.vdd - 0.2:.4f}", vsg_light=f"{vsg_light:.6f}")
+
+
+def boost_deck(corner, vsg_light):
+    return fill(corner, "boost", gate=f"{corner.vdd - vsg_light:.4f}", top=f"{corner.vdd:.4f}",
+                gate_bottom=f"{corner.vdd - 2.0:.4f}")
+
+
+def ready_deck(corner):
+    return fill(corner, "ready", half=f"{corner.vdd / 2:.4f}")
+
+
+def feed_ramps(vdd):
+    """VIN's corners for the feed-forward deck, from vdd towards the inside of the supply range first."""
+    sign = 1 if vdd + FEED_SWING <= VIN_TOP + 1e-9 else -1
+    time, level = FEED_START, vdd
+    corners = [(0.0, vdd), (time, vdd)]
+    for slope in FEED_SLOPES:
+        for direction in (sign, -sign):
+            time += FEED_SWING / slope
+            level += direction * FEED_SWING
+            corners.append((time, level))
+            time += FEED_HOLD
+            corners.append((time, level))
+    return corners
+
+
+def feedforward_deck(corner, vsg_light, buffer_shift):
+    corners = feed_ramps(corner.vdd)
+    return fill(corner, "feedforward", ramps=" ".join(f"{time:.6g} {level:.4f}" for time, level in corners),
+                swing=FEED_SWING, drop=f"{vsg_light + buffer_shift:.4f}", stop=f"{corners[-1][0]:.6g}")
 
 
 def miller_deck(corner):

@@ -4,6 +4,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from . import ModelError
+from .measures import average, edges
 
 # FIT BOUNDS
 # Each is the largest rms relative error a fit may leave before the bench fails.
@@ -13,6 +14,7 @@ POLE_RESIDUAL = 0.05
 LAG_RESIDUAL = 0.05
 GATE_RESIDUAL = 0.03
 MILLER_RESIDUAL = 0.02
+FEEDFORWARD_RESIDUAL = 0.10
 
 # FIT BANDS
 # The loop crosses unity near 1 MHz. The amplifier's delay from VOUT, through the divider's spread
@@ -199,3 +201,59 @@ def enable_tau(lockout, bias):
     if lockout < 0 or bias <= 0:
         raise ModelError("the lock-out delay and the bias start-up must be positive")
     return (lockout + bias) / math.log(10)
+
+
+# LINE FEED-FORWARD
+
+def feedforward_current(slope, cff, sink):
+    """The feed-forward's settled current into the amplifier output while VIN moves at slope."""
+    return np.minimum(cff * np.asarray(slope, dtype=float), sink)
+
+
+def fit_feedforward(time, vin, current):
+    """Fit Cff, its sink and the feed node's slope to the amplifier output's current over VIN's ramps.
+
+    Each ramp gives the current near its end less the rest current, taken at the ramp's level between
+    the rests before and after it. Returns the parameters and the rms relative error of those currents.
+    """
+    time, vin, current = (np.asarray(value, dtype=float) for value in (time, vin, current))
+    if not time.shape == vin.shape == current.shape or np.any(np.diff(time) <= 0):
+        raise ModelError("the feed-forward's vectors differ in length or time does not rise")
+    ramps = edges(time, vin)
+    if len(ramps) < 4 or {sign for *_, sign in ramps} != {-1.0, 1.0}:
+        raise ModelError("the feed-forward's run holds no rises and falls of VIN")
+    slopes, settled, rests, starts = [], [], [], []
+    for start, stop, end, _ in ramps:
+        first, last = np.interp([start, stop], time, vin)
+        before = average(time, current, start - 1e-6, start)
+        after = average(time, current, end - 1e-6, end)
+        window = (stop - 0.2 * (stop - start), stop)
+        share = (average(time, vin, *window) - first) / (last - first)
+        slopes.append((last - first) / (stop - start))
+        settled.append(average(time, current, *window) - before - share * (after - before))
+        rests.append(before)
+        starts.append(start)
+    slopes, settled = np.array(slopes), np.array(settled)
+    falling = slopes < 0
+    top = np.abs(settled).max()
+    if not falling.any() or top <= 0 or np.any(settled * slopes <= 0):
+        raise ModelError("the amplifier output's current does not follow the sign of VIN's slope")
+    start_cff = float(np.mean(settled[falling] / slopes[falling]))
+
+    def residual(x):
+        return (feedforward_current(slopes, x[0] * start_cff, x[1] * top) - settled) / (np.abs(settled) + 0.05 * top)
+
+    found = least_squares(residual, [1.0, 1.0], bounds=([0.1, 0.01], [10.0, 100.0]))
+    error = float(np.sqrt(np.mean(found.fun**2)))
+    check_fit("feed-forward", found, error, FEEDFORWARD_RESIDUAL)
+    cff, sink = found.x[0] * start_cff, found.x[1] * top
+
+    # The slowest fall never reaches the sink, so its rise time is the feed node's, Cff over xff's gm.
+    slowest = int(np.argmax(np.where(falling, -1 / slopes, -np.inf)))
+    target = rests[slowest] + (1 - math.exp(-1)) * settled[slowest]
+    after = time > starts[slowest]
+    crossing = np.nonzero(after & (current <= target))[0]
+    if len(crossing) == 0:
+        raise ModelError("the slowest fall of VIN never settles the feed-forward's current")
+    tau = time[crossing[0]] - starts[slowest]
+    return {"cff": cff, "ff_sink": sink, "ff_slope": tau * sink / (cff * math.log(2))}, error

@@ -83,3 +83,27 @@ def error_pct(model, transistors):
     if transistors <= 0:
         raise ModelError(f"the transistors' figure is {transistors:.3g}, so no error against it can be taken")
     return abs(model - transistors) / transistors * 100
+
+
+def arm_delay(time, ready, current, supply):
+    """Ready rising through half the supply to the release output's current reaching half its final level."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    edge = first_crossing(time, ready, supply / 2)
+    final = average(time, current, time[-1] - 10e-6, time[-1])
+    before = np.abs(current[time < edge]).max(initial=0.0)
+    if final <= 0 or before > 0.01 * final:
+        raise ModelError(f"the release output carries {before * 1e6:.2f} uA before ready and {final * 1e6:.2f} uA after")
+    return first_crossing(time, current, final / 2, edge) - edge
+
+
+def edges(time, signal):
+    """Each ramp of a piecewise-linear signal: its start, its stop, the next ramp's start and its sign."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    moving = np.abs(np.diff(signal)) > 1e-6
+    starts = [index for index in range(len(moving)) if moving[index] and (index == 0 or not moving[index - 1])]
+    found = []
+    for number, index in enumerate(starts):
+        end = starts[number + 1] if number + 1 < len(starts) else len(time) - 1
+        stop = index + np.argmin(moving[index:end]) if not moving[end - 1] else end
+        found.append((time[index], time[stop], time[end], float(np.sign(signal[index + 1] - signal[index]))))
+    return found
