@@ -32,9 +32,10 @@ xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
 .include shunt.inc
 
-* The nodeset starts the first operating point at regulation. Without it one mismatch sample at a
-* crossed corner failed every gmin and source step with no load.
-.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6
+* The nodeset starts the first operating point at regulation, with rise a diode drop under VIN in
+* both amplifiers. Without it one mismatch sample at a crossed corner failed every gmin and source
+* step with no load, and without the rise terms one sample at tt with the extracted amplifier did.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(xdut.xcore.xea.rise)={vdd-0.7} v(xea_replica.rise)={vdd-0.7}
 
 .control
 op

@@ -99,10 +99,10 @@ set tie1 [expr {$row_a_top + $tie_gap}]
 # Two rows, cross-coupled: fold1 takes the lower row's left finger and the upper row's right one.
 # Their nb bars face each other and are joined along the whole width.
 set row_b [expr {$tie1 + 0.6 + $tie_gap}]
-device xsink_low sg13_hv_nmos 0 $row_b w 9 l 12 nf 2 {*}$terminals {*}$bar_top
+device xsink_low sg13_hv_nmos 0 $row_b w 8.625 l 12 nf 2 {*}$terminals {*}$bar_top
 set row_b_top [lindex [extent xsink_low] 3]
 set row_c [expr {$row_b_top + 0.3}]
-device xsink_high sg13_hv_nmos 0 $row_c w 9 l 12 nf 2 {*}$terminals {*}$bar_bottom
+device xsink_high sg13_hv_nmos 0 $row_c w 8.625 l 12 nf 2 {*}$terminals {*}$bar_bottom
 lassign [extent xsink_high] - - sink_right row_c_top
 set tie2 [expr {$row_c_top + $tie_gap}]
 
@@ -123,12 +123,19 @@ lassign [extent xpair] pair_left - pair_right row_d_top
 set row_e [expr {$row_d_top + 1.8}]
 device xtail sg13_hv_pmos 0.81 $row_e w 4 l 4 nf 5 {*}$terminals {*}$bar_bottom
 set row_f [lindex [extent xtail] 3]
-device xload sg13_hv_pmos 0 $row_f w 8 l 2 nf 8 {*}$terminals {*}$bar_bottom
+device xload sg13_hv_pmos 0 $row_f w 8 l 1.3 nf 8 {*}$terminals {*}$bar_bottom
+
+# The rise branch shares row F: the cascode of the diode, then the diode and xpush in one device,
+# strips rise_diode vin top2 vin top2, so its first finger is the diode and the other three push.
+set x [expr {[lindex [extent xload] 2] + 0.6}]
+device xrise_diode_cascode sg13_hv_pmos $x $row_f w 8 l 1 {*}$terminals {*}$bar_bottom
+set x [expr {[lindex [extent xrise_diode_cascode] 2] + 0.54}]
+device xrise_mirror sg13_hv_pmos $x $row_f w 8 l 2 nf 4 {*}$terminals {*}$bar_bottom
 set vin_tap [expr {[lindex [extent xload] 3] + 0.36}]
 set row_g [expr {$vin_tap + 1.36}]
 device xbiasp sg13_hv_pmos 0 $row_g w 4 l 2 {*}$terminals {*}$bar_top
-device xcasp1 sg13_hv_pmos 4.5 $row_g w 10 l 1 nf 4 {*}$terminals {*}$bar_top
-device xcasp2 sg13_hv_pmos 12.1 $row_g w 10 l 1 nf 4 {*}$terminals {*}$bar_top
+device xcasp1 sg13_hv_pmos 4.5 $row_g w 12 l 1 nf 4 {*}$terminals {*}$bar_top
+device xcasp2 sg13_hv_pmos 12.1 $row_g w 12 l 1 nf 4 {*}$terminals {*}$bar_top
 device xoff sg13_hv_pmos 19.8 $row_g w 2 l 0.4 {*}$terminals {*}$bar_top
 set row_g_top [lindex [extent xcasp1] 3]
 
@@ -144,7 +151,8 @@ array set riser [list \
     fold2 [single xcasn2 D] \
     out [single xcasn2 S] \
     vcp [single xbiasp_sink D] \
-    nb 22.4]
+    nb 22.4 \
+    rise 28.0]
 
 # SUBSTRATE TIES
 set left -0.3
@@ -238,13 +246,37 @@ lassign [spot xtail/G] - tail_bar
 rect metal1 $left [expr {$tail_bar - 0.08}] 2.0 [expr {$tail_bar + 0.08}]
 
 # ROW F WIRING
+# The loads' bar ends short of the mirror riser, so it reaches it on Metal2.
 lassign [spot xload/G] - load_bar
-bar_lift mirror $load_bar down
+set y [expr {$load_bar + 0.08 - 0.2}]
+set x [expr {[lindex [extent xload] 2] - 0.6}]
+via1 $x $y
+via2 $riser(mirror) $y
+hwire metal2 $x $riser(mirror) $y
+reach mirror $y
 track top1 [expr {$row_f + 3.0}] [list [strip xload 0] [strip xload 4] [strip xload 8]]
-track top2 [expr {$row_f + 5.0}] [list [strip xload 2] [strip xload 6]]
+track top2 [expr {$row_f + 5.0}] [list [strip xload 2] [strip xload 6] [strip xrise_mirror 2] [strip xrise_mirror 4]]
+
+# RISE BRANCH WIRING
+set y [expr {$row_f + 1.5}]
+set x [single xrise_diode_cascode S]
+via1 $x $y
+via1 [strip xrise_mirror 0] $y
+hwire metal2 $x [strip xrise_mirror 0] $y
+track rise [expr {$row_f + 7.0}] [list [single xrise_diode_cascode D]]
+lassign [spot xrise_mirror/G] - rise_bar
+bar_lift rise $rise_bar down
+
+# vcp reaches the cascode's bar on Metal2 from its riser, which passes over the mirror.
+lassign [spot xrise_diode_cascode/G] gate_x gate_bar
+set y [expr {$gate_bar + 0.08 - 0.2}]
+via1 $gate_x $y
+via2 $riser(vcp) $y
+hwire metal2 $gate_x $riser(vcp) $y
+reach vcp $y
 
 # VIN TAP
-set well_right [lindex [extent xtail] 2]
+set well_right [lindex [extent xrise_mirror] 2]
 set vin_middle [expr {$vin_tap + 0.5}]
 rect hvnsd 0.62 $vin_tap [expr {$well_right - 0.62}] [expr {$vin_tap + 1.0}]
 rect metal1 $left [expr {$vin_middle - 0.3}] [expr {$well_right - 0.72}] [expr {$vin_middle + 0.3}]
@@ -252,6 +284,9 @@ rect hvnsc 0.82 [expr {$vin_middle - 0.2}] [expr {$well_right - 0.82}] [expr {$v
 lift vin $vin_middle
 foreach k {1 3 5 7} {
     vwire metal1 [strip xload $k] [expr {$vin_tap - 1.0}] $vin_middle
+}
+foreach k {1 3} {
+    vwire metal1 [strip xrise_mirror $k] [expr {$vin_tap - 1.0}] $vin_middle
 }
 foreach name {xbiasp xoff} {
     vwire metal1 [single $name S] $vin_middle [expr {$row_g + 1.0}]
@@ -281,23 +316,26 @@ set well_top $row_g_top
 rect nwell 0 $row_e $well_right $well_top
 
 # ROWS H AND I, LINE FEED-FORWARD
-# Above the vin well, behind a third tie row: the twin and feed-forward cascodes with the ff reset
-# and the NMOS half of its inverter, then the two half-unit sinks in one device, ff on its left
-# finger and twin on its right. The PMOS half sits in the vin well above xoff, beside the en bar.
+# Above the vin well, behind a third tie row: the rise branch's and the feed-forward cascodes with
+# the ff reset and the NMOS half of its inverter, then the sinks in two rows of two fingers, three
+# for ff and one for the rise branch, with their nb bars joined between the rows. The PMOS half of
+# the inverter sits in the vin well above xoff, beside the en bar.
 set tie3 [expr {$well_top + 0.62}]
 set row_h [expr {$tie3 + 0.6 + $tie_gap}]
-device xtwin sg13_hv_nmos 15.28 $row_h w 4 l 1 {*}$terminals {*}$bar_top
+device xrise_cascode sg13_hv_nmos 15.28 $row_h w 4 l 1 {*}$terminals {*}$bar_top
 device xff sg13_hv_nmos 17.56 $row_h w 4 l 1 {*}$terminals {*}$bar_top
 device xff_reset sg13_hv_nmos 19.84 $row_h w 1 l 0.5 {*}$terminals {*}$bar_top
 device xidle_down sg13_hv_nmos 22.9 $row_h w 0.5 l 0.5 {*}$terminals {*}$bar_top
 set row_h_top [lindex [extent xff] 3]
 set row_i [expr {$row_h_top + 0.6}]
-device xff_sinks sg13_hv_nmos 0 $row_i w 3 l 12 nf 2 {*}$terminals {*}$bar_top
-set row_i_top [lindex [extent xff_sinks] 3]
+device xsinks_low sg13_hv_nmos 0 $row_i w 1.875 l 12 nf 2 {*}$terminals {*}$bar_top
+set row_i2 [expr {[lindex [extent xsinks_low] 3] + 0.3}]
+device xsinks_high sg13_hv_nmos 0 $row_i2 w 1.875 l 12 nf 2 {*}$terminals {*}$bar_bottom
+set row_i_top [lindex [extent xsinks_high] 3]
 
 device xidle_up sg13_hv_pmos 21.0 66.0 w 1 l 0.5 {*}$terminals {*}$bar_bottom
 
-array set riser [list ff [single xff D] twin [single xtwin S] idle [single xidle_up D]]
+array set riser [list ff [single xff D] rise_sink [single xrise_cascode S] idle [single xidle_up D]]
 
 tie $left $tie3 $right [expr {$tie3 + 0.6}]
 set tie3_middle [expr {$tie3 + 0.3}]
@@ -314,9 +352,9 @@ vwire metal4 $vss_x $tie2_middle $tie3_middle
 
 # ROW H WIRING
 set lift_y [expr {$row_h + 2.45}]
-lift mirror $lift_y
-lift twin $lift_y
+lift rise_sink $lift_y
 lift out $lift_y
+track rise [expr {$row_h + 3.2}] [list [single xrise_cascode D]]
 lassign [spot xff/G] - cascode_bar
 rect metal1 [expr {$riser(vcn) - 0.2}] [expr {$cascode_bar - 0.08}] [expr {[lindex [extent xff] 2] - 0.15}] [expr {$cascode_bar + 0.08}]
 bar_lift vcn $cascode_bar up
@@ -352,37 +390,65 @@ vwire metal2 $up_source $vin_middle $up_strip
 lift idle $up_strip
 
 # ROW I WIRING
-vwire metal1 [strip xff_sinks 1] $tie3_middle [expr {$row_i + 1.0}]
-track ff [expr {$row_i + 1.0}] [list [strip xff_sinks 0]]
-track twin [expr {$row_i + 2.2}] [list [strip xff_sinks 2]]
-lassign [spot xff_sinks/G] - sinks_bar
-bar_lift nb $sinks_bar up
+# The lower row has ff on both outer strips, the upper row ff on its left and rise_sink on its
+# right. Their vss strips meet on Metal2 across the joined nb bars.
+lassign [spot xsinks_low/D0] - low_strip
+lassign [spot xsinks_high/D0] - high_strip
+set x [strip xsinks_low 1]
+set low_vss [expr {$low_strip + 0.5}]
+set high_vss [expr {$high_strip - 0.5}]
+vwire metal1 $x $tie3_middle $low_vss
+via1 $x $low_vss
+via1 $x $high_vss
+vwire metal2 $x $low_vss $high_vss
+track ff [expr {$low_strip - 0.5}] [list [strip xsinks_low 0] [strip xsinks_low 2]]
+track ff [expr {$high_strip + 0.5}] [list [strip xsinks_high 0]]
+track rise_sink $high_vss [list [strip xsinks_high 2]]
+lassign [spot xsinks_low/G] - sinks_low_bar
+lassign [spot xsinks_high/G] - sinks_high_bar
+rect metal1 $left [expr {$sinks_low_bar - 0.08}] [strip xsinks_low 2] [expr {$sinks_high_bar + 0.08}]
+lift nb [expr {($sinks_low_bar + $sinks_high_bar) / 2}]
 
-# FEED-FORWARD CAPACITOR
-# Cff lies over the whole cell with its bottom plate on vin, which shields the cell below from ff.
-# The top plate drops to the ff riser through a stack above row I, and vin climbs to a Metal5 tab
-# at the left edge, clear of the capacitor by more than MIM.i asks.
+# FEED-FORWARD CAPACITORS
+# Crise lies over rows A and B with its bottom plate on vss, and Cff over the rest of the cell with
+# its bottom plate on vin, which shields the cell below from ff. Cff's top plate drops to the ff
+# riser through a stack above row I, and Crise's to the rise riser through a stack at the right
+# edge. vin and vss climb to Metal5 tabs at the left edge, clear of the capacitors by more than
+# MIM.i asks.
 set cff_x 1.5
-device xff_cap cap_cmim $cff_x 0 w 22 l 72 wmax 75 lmax 75
+device xrise_cap cap_cmim $cff_x 0 w 22 l 16 wmax 75 lmax 75
+lassign [extent xrise_cap] crise_left - crise_right crise_top
+device xff_cap cap_cmim $cff_x [expr {$crise_top + 2.0}] w 22 l 48 wmax 75 lmax 75
 lassign [extent xff_cap] cff_left cff_bottom cff_right cff_top
+
+proc stack {x y} {
+    foreach layer {metal3 metal4 metal5 metal6} {
+        rect $layer [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+    }
+    foreach cut {via3 via4 via5} {
+        rect $cut [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    }
+}
 
 set stack_y [expr {$row_i_top + 1.65}]
 set stack_x $riser(ff)
-foreach layer {metal3 metal4 metal5 metal6} {
-    rect $layer [expr {$stack_x - 1.2}] [expr {$stack_y - 1.2}] [expr {$stack_x + 1.2}] [expr {$stack_y + 1.2}]
-}
-foreach cut {via3 via4 via5} {
-    rect $cut [expr {$stack_x - 0.7}] [expr {$stack_y - 0.7}] [expr {$stack_x + 0.7}] [expr {$stack_y + 0.7}]
-}
+stack $stack_x $stack_y
 rect metal6 [expr {$stack_x - 1.2}] [expr {$cff_top - 2.0}] [expr {$stack_x + 1.2}] $stack_y
 reach ff $stack_y
 
+set stack_y [expr {$crise_top / 2}]
+stack $riser(rise) $stack_y
+rect metal6 [expr {$crise_right - 2.0}] [expr {$stack_y - 1.2}] [expr {$riser(rise) + 1.2}] [expr {$stack_y + 1.2}]
+reach rise $stack_y
+
 set tab_x 0.2
-via1 $tab_x $vin_middle
-via2 $tab_x $vin_middle
-via3 $tab_x $vin_middle
-via via4 metal4 metal5 $tab_x $vin_middle
-rect metal5 [expr {$tab_x - 0.2}] [expr {$vin_middle - 0.6}] [expr {$cff_left + 0.3}] [expr {$vin_middle + 0.6}]
+foreach {y plate_left} [list $vin_middle $cff_left $tie1_middle $crise_left] {
+    via1 $tab_x $y
+    via2 $tab_x $y
+    via3 $tab_x $y
+    via via4 metal4 metal5 $tab_x $y
+    rect metal5 [expr {$tab_x - 0.2}] [expr {$y - 0.6}] [expr {$plate_left + 0.3}] [expr {$y + 0.6}]
+}
 
 # RISER WIRES
 set out_top [expr {$well_top - 0.15}]
