@@ -38,3 +38,5 @@ Each figure is from `signoff sim signoff/homeward_rail.toml BENCH --corner CORNE
 ## State
 
 Fixed. The row has left signoff/pending. The 200 us ramps stay under 1.201 V at every corner on the schematic, and the 10 us ramps under 1.207 V away from fast_hot (`signoff sim signoff/homeward_rail.toml poweron -j 2 --corner tt,slow_cold,slow_hot,fast_hot --schematic`). On the extracted core, tt, slow_cold and slow_hot read at most 1.2007 V with both ramps, and regulation with PG high comes 2.9 to 6.0 us after VIN passes the threshold (the same command with `--corner tt,slow_cold,slow_hot` and without `--schematic`).
+
+The feed-forward has since been rebuilt for the 1 us line step (line_step.md). The half-unit sinks and the twin are gone, and Cff is 1.6 pF beside a second capacitor, Crise.
