@@ -5,30 +5,35 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
     inout vin, vss, en, vref, vout, pg;
     electrical vin, vss, en, vref, vout, pg;
     electrical ea, middle, gate, enable, good, first_lag, second_lag;
-    electrical feed, couple, droop_mirror, release_mirror, ready, arm;
+    electrical feed, rise, couple, droop_mirror, release_mirror, ready, arm;
 
     // The defaults are the model bench's fit at tt (signoff sim signoff/homeward_rail.toml model --corner tt).
     // The bench fits every parameter at each corner except enable_width, pg_width, pg_tau and r_pg, which set
     // only how sharply and how fast the enable and power-good states switch.
 
     // ENABLE
-    parameter real enable_tau = 2.99187e-07 from (0:inf);
+    parameter real enable_tau = 2.98926e-07 from (0:inf);
     parameter real enable_width = 0.05 from (0:inf);
 
     // ERROR AMPLIFIER
-    parameter real gm_ea = 3.64595e-05 from (0:inf);
-    parameter real ro_ea = 3.51584e+08 from (0:inf);
-    parameter real c_ea = 4.30137e-14 from [0:inf);
-    parameter real islew = 5.99699e-06 from (0:inf);
-    parameter real ea_tau = 2.62921e-08 from [0:inf);
+    parameter real gm_ea = 3.63544e-05 from (0:inf);
+    parameter real ro_ea = 3.5622e+08 from (0:inf);
+    parameter real c_ea = 3.7484e-14 from [0:inf);
+    parameter real islew = 5.0808e-06 from (0:inf);
+    parameter real ea_tau = 2.492e-08 from [0:inf);
     parameter real ea_rest = 1.80677 from [0:inf);
-    parameter real ea_headroom = 0.0340776 from [0:inf);
-    parameter real ea_floor = 0.0977901 from [0:inf);
+    parameter real ea_headroom = 0.032654 from [0:inf);
+    parameter real ea_floor = 0.103913 from [0:inf);
 
     // LINE FEED-FORWARD
-    parameter real cff = 2.4e-12 from [0:inf);
-    parameter real ff_sink = 1e-6 from (0:inf);
-    parameter real ff_slope = 0.05 from (0:inf);
+    parameter real cff = 1.5743e-12 from [0:inf);
+    parameter real ff_sink = 1.90765e-06 from (0:inf);
+    parameter real ff_slope = 0.110155 from (0:inf);
+    parameter real ff_level = 0.370034 from (-inf:inf);
+    parameter real push_cap = 1.60654e-12 from [0:inf);
+    parameter real push_rest = 1.64422e-06 from (0:inf);
+    parameter real push_slope = 0.0930383 from (0:inf);
+    parameter real rise_level = 0.719014 from (-inf:inf);
 
     // MILLER NETWORK
     parameter real cc = 3.22988e-12 from (0:inf);
@@ -37,8 +42,8 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
     // BUFFER
     parameter real buffer_shift = 0.659508 from (-inf:inf);
     parameter real buffer_current = 1.97868e-05 from (0:inf);
-    parameter real buffer_gm = 0.000258176 from (0:inf);
-    parameter real buffer_gain = 0.992773 from (0:1];
+    parameter real buffer_gm = 0.00025889 from (0:inf);
+    parameter real buffer_gain = 0.992234 from (0:1];
 
     // PASS DEVICE
     parameter real pass_k = 0.0935064 from (0:inf);
@@ -53,34 +58,34 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
     parameter real c_gate_drain = 5.57912e-13 from [0:inf);
 
     // BOOST
-    parameter real c_couple = 4.4e-12 from [0:inf);
-    parameter real c_boost_gate = 1e-13 from [0:inf);
-    parameter real droop_specific = 1.6e-5 from (0:inf);
-    parameter real droop_pinch = 1.05 from (-inf:inf);
-    parameter real droop_slope = 0.038 from (0:inf);
-    parameter real droop_theta = 10 from [0:inf);
-    parameter real release_specific = 5.7e-7 from (0:inf);
-    parameter real release_pinch = 1.11 from (-inf:inf);
-    parameter real release_slope = 0.094 from (0:inf);
-    parameter real release_theta = 0.033 from [0:inf);
-    parameter real droop_gain = 17 from [0:inf);
-    parameter real droop_limit = 2e-6 from (0:inf);
-    parameter real droop_keep = 1.75 from [0:inf);
-    parameter real droop_lag = 17e-9 from [0:inf);
-    parameter real release_gain = 160 from [0:inf);
-    parameter real release_limit = 2.9e-6 from (0:inf);
-    parameter real release_keep = 2.5 from [0:inf);
-    parameter real release_lag = 36e-9 from [0:inf);
-    parameter real limit_sharpness = 1.5 from (0:inf);
-    parameter real dead_width = 1.7e-9 from (0:inf);
-    parameter real cascode_specific = 7.3e-6 from (0:inf);
-    parameter real cascode_pinch = 0.83 from (-inf:inf);
-    parameter real cascode_slope = 0.086 from (0:inf);
-    parameter real cascode_sharpness = 5 from (0:inf);
-    parameter real release_conductance = 2.4e-3 from (0:inf);
-    parameter real headroom_sharpness = 2 from (0:inf);
-    parameter real ready_vsg = 0.4 from (-inf:inf);
-    parameter real arm_delay = 3e-6 from (0:inf);
+    parameter real c_couple = 4.00209e-12 from [0:inf);
+    parameter real c_boost_gate = 1.03637e-13 from [0:inf);
+    parameter real droop_specific = 0.000159392 from (0:inf);
+    parameter real droop_pinch = 1.07905 from (-inf:inf);
+    parameter real droop_slope = 0.0389438 from (0:inf);
+    parameter real droop_theta = 45.685 from [0:inf);
+    parameter real release_specific = 1.32295e-06 from (0:inf);
+    parameter real release_pinch = 1.20828 from (-inf:inf);
+    parameter real release_slope = 0.104786 from (0:inf);
+    parameter real release_theta = 0.0791218 from [0:inf);
+    parameter real droop_gain = 21 from [0:inf);
+    parameter real droop_limit = 1.78277e-06 from (0:inf);
+    parameter real droop_keep = 1.26773 from [0:inf);
+    parameter real droop_lag = 1.59994e-08 from [0:inf);
+    parameter real release_gain = 141.054 from [0:inf);
+    parameter real release_limit = 3.24776e-06 from (0:inf);
+    parameter real release_keep = 1.95454 from [0:inf);
+    parameter real release_lag = 3.58879e-08 from [0:inf);
+    parameter real limit_sharpness = 1.37963 from (0:inf);
+    parameter real dead_width = 1.22759e-09 from (0:inf);
+    parameter real cascode_specific = 5.68057e-06 from (0:inf);
+    parameter real cascode_pinch = 0.821183 from (-inf:inf);
+    parameter real cascode_slope = 0.0698487 from (0:inf);
+    parameter real cascode_sharpness = 4.54814 from (0:inf);
+    parameter real release_conductance = 0.00250285 from (0:inf);
+    parameter real headroom_sharpness = 1.99543 from (0:inf);
+    parameter real ready_vsg = 0.437764 from (-inf:inf);
+    parameter real arm_delay = 3.53185e-06 from (0:inf);
 
     // OUTPUT
     parameter real cout = 1.50793e-10 from (0:inf);
@@ -97,8 +102,8 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
     parameter real r_pg = 1e3 from (0:inf);
 
     // SUPPLY
-    parameter real iq_on = 5.18159e-05 from [0:inf);
-    parameter real iq_off = 2.53671e-11 from [0:inf);
+    parameter real iq_on = 5.33698e-05 from [0:inf);
+    parameter real iq_off = 8.71384e-08 from [0:inf);
 
     // The 10 kOhm pull-ups stand for the power-down switches on the amplifier output and the pass gate.
     localparam real g_off = 1e-4;
@@ -110,7 +115,7 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
     localparam real current_scale = 1e-4;
 
     real supply, enabled, error, amplifier, scale, follower, source_gate, source_drain, forward, reverse, latched, threshold;
-    real held, armed, droop_leg, release_leg;
+    real held, armed, droop_leg, release_leg, pushed;
 
     analog function real softplus;
         input x;
@@ -167,14 +172,23 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
         I(ea, vss) <+ -g_clamp * clamp_width * softplus((ea_floor - V(ea, vss)) / clamp_width);
 
         // LINE FEED-FORWARD
-        // Cff moves feed, the source of a common-gate device that takes the sink's current from the
-        // amplifier output at rest, so a rise of VIN leaves the output that much less sunk, up to the
-        // sink's current. The twin on the mirror side returns the rest current. feed sits at 0 V at rest.
+        // Two paths move the amplifier output with VIN. Cff moves feed, the source of a common-gate device
+        // that takes the sink's current from the output at rest, so a rise of VIN leaves the output less
+        // sunk, up to the sink's current, and a fall sinks more without limit. Crise holds rise, the gate
+        // of a diode from VIN copied into the output, so a rise pushes more without limit and a fall less,
+        // down to none. At rest the push returns what the sink takes. feed and rise rest where the
+        // amplifier's own nodes do, and in power-down feed is reset to VSS and rise left at VIN, so both
+        // paths pull the output down at EN until their nodes are back.
         I(vin, feed) <+ ddt(cff * V(vin, feed));
         I(feed, vss) <+ enabled * ff_sink;
-        I(ea, feed) <+ enabled * ff_sink * pow(softplus(-V(feed, vss) / ff_slope) / ln(2), 2);
+        I(ea, feed) <+ enabled * ff_sink * pow(softplus((ff_level - V(feed, vss)) / ff_slope) / ln(2), 2);
         I(ea, vss) <+ -enabled * ff_sink;
         I(feed, vss) <+ (1 - enabled) * g_off * V(feed, vss);
+        pushed = push_rest * pow(softplus((V(vin, rise) - rise_level) / push_slope) / ln(2), 2);
+        I(rise, vss) <+ ddt(push_cap * V(rise, vss));
+        I(rise, vss) <+ enabled * (push_rest - pushed);
+        I(vin, ea) <+ enabled * (pushed - push_rest);
+        I(rise, vss) <+ (1 - enabled) * g_off * V(rise, vin);
 
         // MILLER NETWORK
         I(ea, middle) <+ V(ea, middle) / rz;

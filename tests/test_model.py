@@ -241,40 +241,60 @@ def test_lag_fit_rejects_a_run_without_peaks():
 
 # FEED-FORWARD FIT
 
-def feedforward_run(cff, sink, tau):
-    corners = decks.feed_ramps(2.5)
-    time = np.unique(np.concatenate([np.linspace(0, corners[-1][0], 60001), [moment for moment, _ in corners]]))
+FEED = {"cff": 1.6e-12, "sink": 1.9e-6, "push_cap": 1.6e-12, "push_rest": 1.9e-6}
+
+
+def feedforward_run(tau, **changes):
+    values = FEED | changes
+    corners = decks.feed_ramps(3.0)
+    time = np.unique(np.concatenate([np.linspace(0, corners[-1][0], 90001), [moment for moment, _ in corners]]))
     vin = np.interp(time, *zip(*corners))
+    slope = np.gradient(vin, time)
+    settled = np.where(np.abs(slope) < 1, 0.0, fits.feedforward_current(slope, *values.values()))
     current = np.zeros_like(time)
-    settled = np.minimum(cff * np.gradient(vin, time), sink)
-    settled[np.abs(np.gradient(vin, time)) < 1] = 0
     for index in range(1, len(time)):
         decay = math.exp(-(time[index] - time[index - 1]) / tau)
         current[index] = decay * current[index - 1] + (1 - decay) * settled[index]
-    return time, vin, current
+    rest_vin = np.linspace(2.5, 3.0, 101)
+    drift = 1e-6 * (rest_vin - 2.5) ** 2
+    frequency = np.logspace(4, 8, 81)
+    admittance = 2j * np.pi * frequency * (values["cff"] + values["push_cap"]) / (1 + 2j * np.pi * frequency * tau)
+    return time, vin, current + np.interp(vin, rest_vin, drift), rest_vin, drift, frequency, admittance
 
 
-def test_feedforward_fit_recovers_cff_sink_and_slope():
-    found, error = fits.fit_feedforward(*feedforward_run(2.4e-12, 1e-6, 0.1e-6))
-    assert error < 0.02
-    assert found["cff"] == pytest.approx(2.4e-12, rel=0.02)
-    assert found["ff_sink"] == pytest.approx(1e-6, rel=0.02)
-    assert found["ff_slope"] == pytest.approx(0.1e-6 * 1e-6 / (2.4e-12 * math.log(2)), rel=0.05)
+def test_feedforward_fit_recovers_both_paths():
+    found, error = fits.fit_feedforward(*feedforward_run(30e-9))
+    assert error < 0.03
+    assert found["cff"] == pytest.approx(1.6e-12, rel=0.05)
+    assert found["push_cap"] == pytest.approx(1.6e-12, rel=0.05)
+    assert found["ff_sink"] == pytest.approx(1.9e-6, rel=0.05)
+    assert found["push_rest"] == pytest.approx(1.9e-6, rel=0.05)
+    assert found["ff_slope"] == pytest.approx(30e-9 * found["ff_sink"] / (found["cff"] * math.log(2)), rel=0.02)
 
 
-def test_feedforward_fit_rejects_a_current_against_the_slope():
-    time, vin, current = feedforward_run(2.4e-12, 1e-6, 0.1e-6)
+def test_feedforward_fit_tells_the_paths_apart():
+    found, _ = fits.fit_feedforward(*feedforward_run(30e-9, cff=2.4e-12, push_cap=0.8e-12))
+    assert found["cff"] == pytest.approx(2.4e-12, rel=0.05)
+    assert found["push_cap"] == pytest.approx(0.8e-12, rel=0.1)
+
+
+def test_feedforward_fit_rejects_a_garbled_run():
+    time, vin, current, rest_vin, drift, frequency, admittance = feedforward_run(30e-9)
     with pytest.raises(ModelError):
-        fits.fit_feedforward(time, vin, -current)
+        fits.fit_feedforward(time, vin, -current, rest_vin, drift, frequency, admittance)
     with pytest.raises(ModelError):
-        fits.fit_feedforward(time, np.full_like(vin, 2.5), current)
+        fits.fit_feedforward(time, np.full_like(vin, 3.0), current, rest_vin, drift, frequency, admittance)
+    with pytest.raises(ModelError):
+        fits.fit_feedforward(time, vin, current, rest_vin, drift, frequency, 2 * admittance)
+    with pytest.raises(ModelError):
+        fits.fit_feedforward(time, vin, current, rest_vin[:50], drift[:50], frequency, admittance)
 
 
-def test_feed_ramps_stay_inside_the_supply_range():
+def test_feed_ramps_start_at_vdd_and_stay_in_range():
     for vdd in (2.5, 3.0, 3.3):
         levels = [level for _, level in decks.feed_ramps(vdd)]
-        assert min(levels) >= 2.5 - 1e-9 and max(levels) <= 3.3 + 1e-9
-        assert levels[0] == levels[-1] == vdd
+        assert levels[0] == vdd and levels[-1] == 2.5
+        assert min(levels) == 2.5 and max(levels[2:]) == 2.9
 
 
 # MEASURES
@@ -487,6 +507,7 @@ def test_every_deck_is_filled(tmp_path):
     assert "bias_probe" not in texts[-5] and "xprobe xdut.xloop.nb 0 bias_probe" in texts[-4]
     assert "vgate gate 0 dc 2.4800 ac 0" in texts[-3]
     assert "vhold vin out dc 1.8800" in texts[-1] and "pwl(0 3.0000 2e-06 3.0000 7e-06 2.5000" in texts[-1]
+    assert "vsupply vin 0 dc {vdd} ac 0 pwl(" in texts[-1]
 
 
 def test_card_holds_every_parameter():

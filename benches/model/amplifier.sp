@@ -45,6 +45,9 @@ let source_gate = v(vin) - v(gate)
 echo "source_gate = $&source_gate"
 let buffer_current = abs(i(vbuffer_meter))
 echo "buffer_current = $&buffer_current"
+echo "ff_level = $&v(xea.ff)"
+let rise_level = v(vin) - v(xea.rise)
+echo "rise_level = $&rise_level"
 
 * TRANSCONDUCTANCE AND OUTPUT ADMITTANCE
 alter vdifference ac = 1

@@ -47,7 +47,7 @@ def fit(corner):
 
     # AMPLIFIER AND BUFFER
     amplifier = simulate(corner, "amplifier", amplifier_deck(corner, passed["vsg_light"]),
-                         ["ea_rest", "buffer_shift", "source_gate", "buffer_current"])
+                         ["ea_rest", "buffer_shift", "source_gate", "buffer_current", "ff_level", "rise_level"])
     if abs(amplifier["source_gate"] - passed["vsg_light"]) > 0.01 or not 0 < amplifier["buffer_shift"] < 1.5:
         raise ModelError(f"the amplifier deck holds the pass gate {amplifier['source_gate']:.3f} V below VIN, "
                          f"not {passed['vsg_light']:.3f} V, with a buffer shift of {amplifier['buffer_shift']:.3f} V")
@@ -70,7 +70,11 @@ def fit(corner):
     # LINE FEED-FORWARD
     simulate(corner, "feedforward", feedforward_deck(corner, passed["vsg_light"], amplifier["buffer_shift"]))
     line = vectors(corner, "feedforward.raw", ["time", "v(vin)", "i(current)"])
-    feedforward, residuals["feedforward"] = fit_feedforward(line["time"], line["v(vin)"], line["i(current)"])
+    rest = vectors(corner, "feedforward_dc.raw", ["v(vin)", "i(current)"])
+    swept = vectors(corner, "feedforward_ac.raw", ["frequency", "i(admittance)"])
+    feedforward, residuals["feedforward"] = fit_feedforward(line["time"], line["v(vin)"], line["i(current)"],
+                                                            rest["v(vin)"], rest["i(current)"], swept["frequency"],
+                                                            swept["i(admittance)"])
 
     # BOOST
     # The outputs are fitted at the light-load gate level, where the droop path is strongest.
@@ -131,6 +135,8 @@ def fit(corner):
         "ea_headroom": float(swing["headroom"].min()),
         "ea_floor": float(swing["v(out_swing)"].min()),
         **feedforward,
+        "ff_level": amplifier["ff_level"],
+        "rise_level": amplifier["rise_level"],
         "cc": cc,
         "rz": rz,
         "buffer_shift": amplifier["buffer_shift"],

@@ -37,12 +37,14 @@ PASS_DRAINS = (1.0, 1.2, 1.4)
 GATE_POINTS = np.round(np.arange(0.30, 1.201, 0.05), 3)
 
 # LINE RAMPS
-# VIN moves by FEED_SWING at each slope, up and back or down and back, within the 2.5 to 3.3 V range.
-FEED_SLOPES = (0.1e6, 0.2e6, 0.4e6, 0.8e6)
-FEED_SWING = 0.5
+# VIN moves between 2.5 and 2.9 V at each slope, up and back, from the low end. Above 2.9 V the
+# amplifier's own current into the held output moves steeply with VIN at slow_hot, which no DC
+# reading takes out of a fast ramp.
+FEED_SLOPES = (0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6)
+FEED_LOW = 2.5
+FEED_HIGH = 2.9
 FEED_HOLD = 4e-6
 FEED_START = 2e-6
-VIN_TOP = 3.3
 
 
 def fill(corner, name, **fields):
@@ -121,24 +123,24 @@ def ready_deck(corner):
 
 
 def feed_ramps(vdd):
-    """VIN's corners for the feed-forward deck, from vdd towards the inside of the supply range first."""
-    sign = 1 if vdd + FEED_SWING <= VIN_TOP + 1e-9 else -1
+    """VIN's corners for the feed-forward deck: from vdd to the range's low end at the first slope, then up and back at each."""
     time, level = FEED_START, vdd
     corners = [(0.0, vdd), (time, vdd)]
-    for slope in FEED_SLOPES:
-        for direction in (sign, -sign):
-            time += FEED_SWING / slope
-            level += direction * FEED_SWING
-            corners.append((time, level))
-            time += FEED_HOLD
-            corners.append((time, level))
+    moves = [FEED_LOW] * (abs(vdd - FEED_LOW) > 1e-9) + [FEED_HIGH, FEED_LOW] * len(FEED_SLOPES)
+    slopes = FEED_SLOPES[:1] * (abs(vdd - FEED_LOW) > 1e-9) + tuple(slope for slope in FEED_SLOPES for _ in range(2))
+    for target, slope in zip(moves, slopes):
+        time += abs(target - level) / slope
+        level = target
+        corners += [(time, level), (time + FEED_HOLD, level)]
+        time += FEED_HOLD
     return corners
 
 
 def feedforward_deck(corner, vsg_light, buffer_shift):
     corners = feed_ramps(corner.vdd)
     return fill(corner, "feedforward", ramps=" ".join(f"{time:.6g} {level:.4f}" for time, level in corners),
-                swing=FEED_SWING, drop=f"{vsg_light + buffer_shift:.4f}", stop=f"{corners[-1][0]:.6g}")
+                drop=f"{vsg_light + buffer_shift:.4f}", stop=f"{corners[-1][0]:.6g}", low=FEED_LOW,
+                high=max(corner.vdd, FEED_HIGH))
 
 
 def miller_deck(corner):

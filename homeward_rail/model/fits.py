@@ -205,55 +205,79 @@ def enable_tau(lockout, bias):
 
 # LINE FEED-FORWARD
 
-def feedforward_current(slope, cff, sink):
-    """The feed-forward's settled current into the amplifier output while VIN moves at slope."""
-    return np.minimum(cff * np.asarray(slope, dtype=float), sink)
+def feedforward_current(slope, cff, sink, push_cap, push_rest):
+    """The feed-forward's settled current into the amplifier output while VIN moves at slope.
+
+    Cff's path gives its current up to its sink's while VIN rises and without limit while it falls,
+    and the push path gives its capacitor's current without limit while VIN rises and down to its
+    rest current while it falls.
+    """
+    slope = np.asarray(slope, dtype=float)
+    return np.minimum(cff * slope, sink) + np.maximum(push_cap * slope, -push_rest)
 
 
-def fit_feedforward(time, vin, current):
-    """Fit Cff, its sink and the feed node's slope to the amplifier output's current over VIN's ramps.
+def fit_feedforward(time, vin, current, rest_vin, rest_current, frequency, admittance):
+    """Fit both feed-forward paths to the amplifier output's current over VIN's ramps and its admittance from VIN.
 
-    Each ramp gives the current near its end less the rest current, taken at the ramp's level between
-    the rests before and after it. Returns the parameters and the rms relative error of those currents.
+    Each ramp gives the current near its end less the output's DC current at the same VIN, from the
+    sweep rest_vin and rest_current, which sets each path's capacitor and limit. The admittance's pole
+    sets the time constant of both paths' nodes. Returns the parameters and the larger rms relative
+    error of the two fits.
     """
     time, vin, current = (np.asarray(value, dtype=float) for value in (time, vin, current))
     if not time.shape == vin.shape == current.shape or np.any(np.diff(time) <= 0):
         raise ModelError("the feed-forward's vectors differ in length or time does not rise")
+    rest_vin, rest_current = np.asarray(rest_vin, dtype=float), np.asarray(rest_current, dtype=float)
+    if rest_vin.shape != rest_current.shape or len(rest_vin) < 10 or np.any(np.diff(rest_vin) <= 0):
+        raise ModelError("the feed-forward's DC sweep is too short or VIN does not rise through it")
+    if vin.min() < rest_vin[0] - 1e-3 or vin.max() > rest_vin[-1] + 1e-3:
+        raise ModelError("the ramps leave the range of the feed-forward's DC sweep")
+    current = current - np.interp(vin, rest_vin, rest_current)
     ramps = edges(time, vin)
-    if len(ramps) < 4 or {sign for *_, sign in ramps} != {-1.0, 1.0}:
+    if len(ramps) < 6 or {sign for *_, sign in ramps} != {-1.0, 1.0}:
         raise ModelError("the feed-forward's run holds no rises and falls of VIN")
-    slopes, settled, rests, starts = [], [], [], []
-    for start, stop, end, _ in ramps:
+    slopes, settled = [], []
+    for start, stop, _, _ in ramps:
         first, last = np.interp([start, stop], time, vin)
-        before = average(time, current, start - 1e-6, start)
-        after = average(time, current, end - 1e-6, end)
-        window = (stop - 0.2 * (stop - start), stop)
-        share = (average(time, vin, *window) - first) / (last - first)
         slopes.append((last - first) / (stop - start))
-        settled.append(average(time, current, *window) - before - share * (after - before))
-        rests.append(before)
-        starts.append(start)
+        settled.append(average(time, current, stop - 0.1 * (stop - start), stop))
     slopes, settled = np.array(slopes), np.array(settled)
-    falling = slopes < 0
     top = np.abs(settled).max()
-    if not falling.any() or top <= 0 or np.any(settled * slopes <= 0):
+    if top <= 0 or np.any(settled * slopes <= 0):
         raise ModelError("the amplifier output's current does not follow the sign of VIN's slope")
-    start_cff = float(np.mean(settled[falling] / slopes[falling]))
+    slowest = np.abs(slopes) <= 1.01 * np.abs(slopes).min()
+    total = float(np.mean(settled[slowest] / slopes[slowest]))
 
     def residual(x):
-        return (feedforward_current(slopes, x[0] * start_cff, x[1] * top) - settled) / (np.abs(settled) + 0.05 * top)
+        cff, sink, push_cap, push_rest = x * [total, top, total, top]
+        return (feedforward_current(slopes, cff, sink, push_cap, push_rest) - settled) / (np.abs(settled) + 0.05 * top)
 
-    found = least_squares(residual, [1.0, 1.0], bounds=([0.1, 0.01], [10.0, 100.0]))
-    error = float(np.sqrt(np.mean(found.fun**2)))
-    check_fit("feed-forward", found, error, FEEDFORWARD_RESIDUAL)
-    cff, sink = found.x[0] * start_cff, found.x[1] * top
+    found = least_squares(residual, [0.5, 0.3, 0.5, 0.3], bounds=([0.01, 0.01, 0.01, 0.01], [1.0, 10.0, 1.0, 10.0]))
+    ramp_error = float(np.sqrt(np.mean(found.fun**2)))
+    check_fit("feed-forward", found, ramp_error, FEEDFORWARD_RESIDUAL)
+    cff, sink, push_cap, push_rest = found.x * [total, top, total, top]
 
-    # The slowest fall never reaches the sink, so its rise time is the feed node's, Cff over xff's gm.
-    slowest = int(np.argmax(np.where(falling, -1 / slopes, -np.inf)))
-    target = rests[slowest] + (1 - math.exp(-1)) * settled[slowest]
-    after = time > starts[slowest]
-    crossing = np.nonzero(after & (current <= target))[0]
-    if len(crossing) == 0:
-        raise ModelError("the slowest fall of VIN never settles the feed-forward's current")
-    tau = time[crossing[0]] - starts[slowest]
-    return {"cff": cff, "ff_sink": sink, "ff_slope": tau * sink / (cff * math.log(2))}, error
+    # One pole over both paths, from their capacitance as the admittance rolls off
+    frequency, admittance = np.asarray(frequency, dtype=float), np.asarray(admittance, dtype=complex)
+    if frequency.shape != admittance.shape or len(frequency) < 10:
+        raise ModelError("the feed-forward's admittance sweep holds too few points")
+    omega = 2 * np.pi * frequency
+    capacitance = admittance / (1j * omega)
+    low = capacitance[0].real
+    if low <= 0 or abs(low / (cff + push_cap) - 1) > 0.1:
+        raise ModelError(f"the admittance reads {low * 1e12:.2f} pF from VIN, against {(cff + push_cap) * 1e12:.2f} pF "
+                         "from the ramps")
+    used = np.abs(capacitance) > 0.2 * low
+    corner = frequency[used][np.argmin(np.abs(np.abs(capacitance[used]) - low / math.sqrt(2)))]
+
+    def pole(x):
+        error = x[0] * low / (1 + 1j * omega[used] * x[1] / (2 * np.pi * corner)) / capacitance[used] - 1
+        return np.concatenate((error.real, error.imag))
+
+    found = least_squares(pole, [1.0, 1.0], bounds=([0.5, 0.01], [2.0, 100.0]))
+    pole_error = float(np.sqrt(np.mean(found.fun**2) * 2))
+    check_fit("feed-forward pole", found, pole_error, FEEDFORWARD_RESIDUAL)
+    tau = found.x[1] / (2 * np.pi * corner)
+    return {"cff": cff, "ff_sink": sink, "ff_slope": tau * sink / (cff * math.log(2)),
+            "push_cap": push_cap, "push_rest": push_rest,
+            "push_slope": tau * push_rest / (push_cap * math.log(2))}, max(ramp_error, pole_error)

@@ -5,28 +5,30 @@ pre_osdi model.osdi
 
 * The parameters are the model's defaults, the fit at tt.
 .model typical homeward_rail
-.model bare homeward_rail droop_gain=0 release_gain=0 cff=0
+.model bare homeward_rail droop_gain=0 release_gain=0 cff=0 push_cap=0
 
 * LOAD STEP
-* 0.1 to 10 mA and back with 1 us edges, on both copies
+* 0.1 to 10 mA and back with 1 us edges, on both copies. Each load collapses below 0.1 V, as the
+* benches' load mirror does, so the operating point starts from VOUT at 0 V.
 vsupply vin 0 3.0
 venable en 0 3.0
 vreference vref 0 0.6
 ndut vin 0 en vref vout pg typical
-iload vout 0 pwl(0 0.1m 10u 0.1m 11u 10m 30u 10m 31u 0.1m)
+vdemand demand 0 pwl(0 0.1m 10u 0.1m 11u 10m 30u 10m 31u 0.1m)
+bload vout 0 i = v(demand) * tanh(v(vout) / 0.1)
 cpg pg 0 50f
 nbare vin 0 en vref vout_bare pg_bare bare
-iload_bare vout_bare 0 pwl(0 0.1m 10u 0.1m 11u 10m 30u 10m 31u 0.1m)
+bload_bare vout_bare 0 i = v(demand) * tanh(v(vout_bare) / 0.1)
 cpg_bare pg_bare 0 50f
 
 * LINE STEP
 * VIN 2.5 to 3.3 V in 1 us at 1 mA, on both copies
 vline line 0 pwl(0 2.5 50u 2.5 51u 3.3)
 nline line 0 line vref vout_line pg_line typical
-iline vout_line 0 1m
+bline vout_line 0 i = 1m * tanh(v(vout_line) / 0.1)
 cpg_line pg_line 0 50f
 nline_bare line 0 line vref vout_line_bare pg_line_bare bare
-iline_bare vout_line_bare 0 1m
+bline_bare vout_line_bare 0 i = 1m * tanh(v(vout_line_bare) / 0.1)
 cpg_line_bare pg_line_bare 0 50f
 
 .control
