@@ -16,6 +16,7 @@ xprobe xdut.xloop.nb 0 bias_probe
 cpg pg 0 50f
 iload vout 0 dc 0
 
+.include shunt.inc
 
 .control
 op

@@ -20,6 +20,8 @@ cpg pg 0 50f
 rload vout 0 {1.2/iload}
 
 
+.include shunt.inc
+
 .control
 op
 let ibias_ua = abs(i(v.xprobe.vmeter)) * 1e6

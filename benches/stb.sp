@@ -31,6 +31,8 @@ xbias_replica vin 0 en enb_replica pb_replica nb_replica bias
 xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
 
+.include shunt.inc
+
 * The nodeset starts the first operating point at regulation. Without it one mismatch sample at a
 * crossed corner failed every gmin and source step with no load. The pgood latch holds at DC either
 * way, so it starts released, as after every wake-up. Started low, the first operating point at

@@ -21,6 +21,10 @@ Each mirror device now sits in its own n-well tied to its source, so no source j
 
 The last row comes from `signoff sim signoff/homeward_rail.toml dcreg -j 2` with and without the change. The lock-out rows still hold (`signoff sim signoff/homeward_rail.toml uvlo -j 2`, schematic): the rising threshold reads at most 2.405 V (mean + 3 sigma at slow_hot), the falling threshold at least 1.964 V, the hysteresis at least 0.117 V and the EN-rise delay at most 0.180 us.
 
+## The boost block
+
+Once the boost block joined the macro, the dcreg deck without the shunt failed again at tt and 3.3 V, where gmin stepping, source stepping and the transient fallback all failed (`signoff sim signoff/homeward_rail.toml dcreg -j 2`, the other 87 runs converged). A 1 TOhm shunt on any one group of the boost's internal nodes, the shunt on every node, or a nodeset of VOUT at 1.2 V with the pgood latch released each let that run converge. No node of the boost floats at DC, so the failure lies in the solver's path through a circuit with several self-biased and latching stages, not in one node we could mend.
+
 ## State
 
-The dcreg, stb and psr benches run without the shunt. The stability bench keeps its nodeset at regulation, since its idle amplifier replica adds a second beta multiplier, and without the nodeset one point out of 40 fails. The transient benches keep the shunt, since we did not rerun them without it. The datasheet's usage section names both aids.
+The mirror wells stay, since they remove the NaN. The dcreg, stb and psr benches include the node shunt again. With it and the wells, all 88 dcreg runs (four corners, two supplies, 20 mismatch samples a corner) reach their operating point by gmin stepping, with no transient fallback, where one run had needed it before (same command). The stability bench also keeps its nodeset at regulation with the pgood latch released. The datasheet's usage section names the shunt as the option an integrator's testbench must set.
