@@ -30,14 +30,15 @@ vinjection injection 0 dc 0 ac 1
 xbias_replica vin 0 en enb_replica pb_replica nb_replica bias
 xea_replica vin 0 en pb_replica nb_replica vref fb out_replica ea
 
-
 .include shunt.inc
 
-* The nodeset starts the first operating point at regulation. Without it one mismatch sample at a
-* crossed corner failed every gmin and source step with no load. The pgood latch holds at DC either
-* way, so it starts released, as after every wake-up. Started low, the first operating point at
-* slow_hot and 0.1 mA went to VOUT at VIN.
+* The nodeset starts the first operating point at regulation, with rise a diode drop under VIN in
+* both amplifiers. Without it one mismatch sample at a crossed corner failed every gmin and source
+* step with no load, and without the rise terms one sample at tt with the extracted amplifier did.
+* The pgood latch holds at DC either way, so it starts released, as after every wake-up. Started
+* low, the first operating point at slow_hot and 0.1 mA went to VOUT at VIN.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(xdut.ready)={vdd}
++ v(xdut.xcore.xea.rise)={vdd-0.7} v(xea_replica.rise)={vdd-0.7}
 
 .control
 op
