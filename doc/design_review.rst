@@ -3,7 +3,9 @@ Design review of the plan
 
 The plan was reviewed before any circuit was designed, by hand calculation only, and a second set of
 cases was raised later against the plan and the specification. The first circuit and the lock-out
-change were reviewed again (cases B and U). The table keeps each failing case, how serious it was,
+change were reviewed again (cases B and U), then the extension plan for the fast transient path and
+the drawn macro (cases E, with the lesser remarks as E6 to E8) and the drawn core with its model
+(cases F). The table keeps each failing case, how serious it was,
 what we changed, and the test or run that covers it. "Row" names a row of
 ``signoff/homeward_rail.toml`` or of the locked limits it includes. A state marked extracted comes
 from benches that simulate the drawn core (bias, ea, buffer, miller, divider) from its Magic
@@ -206,3 +208,88 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - The reason given for slow_hot is its measured undershoot and overshoot, and slow_cold stays the
        budget corner for bias current and pass drive.
      - The README's corner table gives each corner's reason. Done.
+   * - E1
+     - A sink on VOUT cannot bring the load release to 100 mV, since at slow_hot the pass still carries
+       about 3 mA when the gate stops 0.13 V short.
+     - serious
+     - The boost block acts on the pass gate in both directions. Its release path mirrors the rising
+       side of a class-AB common-gate pair, fed from VOUT through 4 pF, 130 times onto the gate, with
+       no static output current. Tens of microamperes were needed, not the 2 uA first budgeted, because
+       the buffer's follower stays on and absorbs a small gate current (doc/failures/boost_sensing.md).
+     - Rows loadstep_overshoot (100 mV) and loadstep_undershoot_margin (100 mV) at every corner.
+       Met at every corner: overshoot 78.4 to 95.1 mV and undershoot 75.2 to 98.0 mV, worst at slow_hot (CI_RUN).
+   * - E2
+     - The line step is set by the feed-forward's half-unit sink, which the boost cannot reach.
+     - serious
+     - The feed-forward has two class-A paths, each without limit in one direction: Cff of 1.6 pF into the common-gate device on the output, and Crise of 0.53 pF through a PMOS diode copied three times into the load. The diode class-AB of the plan was tried first and read 66 to 102 mV on the rising edge, since ff must rise about 0.2 V before the diode takes the excess (doc/failures/line_step.md).
+     - Rows linestep_deviation (60 mV) and linestep_pg_held at 0 and 10 mA, every corner. Met at every corner, at most 25.7 mV (slow_cold, 0 mA), with PG held (CI_RUN). It was 51 to 125 mV before.
+   * - E3
+     - A 90 uA quiescent budget had no source, and cutting the bleed fails the 100 pF margin.
+     - serious
+     - No quiescent row tighter than the specification's. The boost rests at 1.15 to 2.32 uA with every
+       branch and mirror counted, and no other block's share grew.
+     - Row quiescent at tt. IQ_STATE
+   * - E4
+     - The droop capacitor's power-down charge reaches the gate at the next EN rise.
+     - serious
+     - The coupling node and the pair's bias are parked at VSS while en is low. Both outputs are held
+       off until ready (the pgood hold release), and the release output for about 3 us more, so the
+       wake-up ramp of VOUT is not taken for a load release (doc/failures/boost_wake_and_power_down.md).
+     - Row rewake_vout_peak (1.236 V) at 0 and 10 mA with EN low for 0.2, 1 and 5 us, and row
+       power_down. Met at every corner, VOUT_PEAK_STATE. Without the release arming it read up to 1.266 V.
+   * - E5
+     - Drawing every leaf voids the benches whose guards read devices inside bleed, and the model
+       bench's meter edits a netlist line.
+     - serious
+     - Every bench's bias guard reads nb through a 2u/4u NMOS of the bench's own (benches/fixture.inc),
+       the iq row rests on the supply current alone, and the model bench assembles the loop's blocks
+       with a zero-volt meter in the pass device's source lead, held to homeward_rail_loop's block list.
+       The top-level wrapper and EXTBlock on the assembled GDS come with the drawn macro.
+     - Every row of the CI run with the new guards. The wrapper and the assembled GDS are open with the
+       drawn macro.
+   * - E6
+     - The droop loop's margin at rest understates the paths' gm during an event.
+     - minor
+     - The faststep bench reads the ring after each edge, and the boost loop has its own stability bench
+       with a break on sense.
+     - Rows faststep_ring and boost_phase_margin. faststep_ring misses at every corner (0.62 to 1.38) and stands in signoff/pending with the attempts in doc/failures/boost_fast_droop.md. boost_phase_margin reads 180 deg at every load, corner and domain capacitance, because the paths are off at rest and the boost loop's gain peaks at -32 to -54 dB with no 0 dB crossing, so it says nothing about an event.
+   * - E7
+     - A slope-sensing stage recovers at its bias current after any VOUT movement.
+     - minor
+     - The pair rests at 0.25 uA, with cross-coupled keepers that open the dead zone as one side dies.
+     - The boost bench prints each path's recovery after a 100 mV movement in 1 us. Back under 0.1 uA within 0.35 to 0.96 us (droop) and 0.56 to 0.94 us (release) over the corners.
+   * - E8
+     - TopMetal2 straps wider than 30 um need slits, and the VIN and VOUT trunks need 5 um over parallel
+       runs above 50 um.
+     - minor
+     - Comes with the drawn macro.
+     - Open until the macro is drawn.
+   * - F1
+     - The load-release overshoot met its row by 0.34 mV.
+     - serious
+     - The boost's release path (E1), with the row tightened to 100 mV.
+     - Row loadstep_overshoot. Met with 4.9 mV to spare at slow_hot (95.1 mV, CI_RUN).
+   * - F2
+     - A plain stability bench without the node shunt failed its operating point with NaN at the
+       lock-out's mirror sources.
+     - minor
+     - The lock-out's mirror devices sit in n-wells tied to their sources, which removes the NaN. With
+       the boost in the macro one unaided run still failed, so the benches keep the shunt and the
+       datasheet names it for an integrator (doc/failures/operating_point_without_shunt.md).
+     - dcreg, stb and psr with the shunt at every corner; the unaided sweep is recorded in the note.
+   * - F3
+     - dcreg converged only through ngspice's transient fallback.
+     - minor
+     - The same mend as F2.
+     - All 88 dcreg runs, mismatch included, converge by gmin stepping with no transient fallback.
+   * - F4
+     - The model's wake-up was unjudged and ran up to 0.7 us late.
+     - minor
+     - Row model_wakeup, and the enable delay fitted as the bias start-up's mean delay
+       (doc/failures/model_wake_late.md).
+     - Row model_wakeup at every corner. MODEL_WAKE_STATE
+   * - F5
+     - Fast edges and line steps were outside every row.
+     - serious for the domain
+     - The faststep and linestep benches and their rows.
+     - faststep: overshoot 130.5 to 176.1 mV and PG held, met; undershoot 222.6 to 268.9 mV against 200 mV and the ring ratio miss, both in signoff/pending with nine recorded attempts (doc/failures/boost_fast_droop.md). linestep: met, see E2.

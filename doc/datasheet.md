@@ -17,6 +17,7 @@ The loop is the three-stage capless regulator of "Capacitor-less LDO design: a c
   VREF 0.6 V ─── ref, pgood        └◄── fb ◄── divider ◄────────────────────────┤── bleed 40 uA
   PG ◄── pgood ◄── pgr, pgf ◄── divider                                           └── load
   EN, VIN ── uvlo ── ena (enable of every other block)
+  VOUT ── boost ── gate (fast droop and release, held off until the pgood hold releases)
 ```
 
 We changed five things from the 130 nm, 2.7 V, 50 mA original that guide describes:
@@ -26,6 +27,8 @@ We changed five things from the 130 nm, 2.7 V, 50 mA original that guide describ
 - The amplifier is a folded cascode and the buffer a PMOS follower, so the pass gate can rise to within a few hundred millivolts of VIN at light load. An NMOS follower, as in the original, would stop a threshold below the amplifier output.
 - An enable path pulls the pass gate and the amplifier output to VIN and turns every bias off, for duty-cycled use. PG is held low after each enable until the pass device conducts, so a quick re-enable gives one clean PG edge.
 - A VIN lock-out keeps the whole macro in power-down until VIN is high enough to regulate, so EN may be tied to VIN.
+
+Beyond the original, a fast transient path (below) carries load edges and VIN steps that are faster than the main loop.
 
 ## Pins
 
@@ -42,14 +45,23 @@ Where EN is tied to VIN, VREF must be valid before VIN reaches 1.90 V, the lowes
 
 The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, local decoupling). More than that lowers the light-load output pole too far: 500 pF more leaves 30.5 deg of phase margin at fast_hot with no load.
 
+## Usage in a testbench
+
+The macro's netlist is ip/homeward_rail.spice with the block files beside it, and it needs the kit's corner models and OSDI files. Two settings make its DC operating point reliable in ngspice.
+
+- Set `.option rshunt=1e12`, a 1 TOhm shunt on every node. The macro holds several self-biased and latching stages (the beta multiplier, the lock-out's comparator, the pgood latch, the boost's class-AB pair), and without the shunt ngspice's gmin and source stepping failed at tt and 3.3 V in one of our 88 dcreg runs. Its transient fallback can then land in a wrong state with VOUT at VIN, and it did so once in an earlier sweep without the shunt. The shunt conducts 1.2 pA at VOUT, which moves no figure of this datasheet.
+- A stability or AC bench that adds a second amplifier or a break in the loop should also give VOUT 1.2 V and the internal node xloop.ready a nodeset at VIN, so the pgood latch starts released, as it is after every wake-up.
+
+doc/failures/operating_point_without_shunt.md records the runs behind both settings.
+
 ## Blocks
 
-The block currents are the shares that the iq_shares bench prints at tt on the schematic (`signoff sim signoff/homeward_rail.toml iq_shares --corner tt --schematic`, run at commit 0b58222), since an extracted core renumbers the devices it reads. The divider and pgood currents come from their own benches (outstage and pgood) at tt.
+The block currents are the shares that the iq_shares bench prints at tt on the schematic (`signoff sim signoff/homeward_rail.toml iq_shares --corner tt --schematic`, run with the boost and the two-path feed-forward in), since an extracted core renumbers the devices it reads. The operating point there totals 98.7 uA. The divider and pgood currents come from their own benches (outstage and pgood) at tt.
 
 | Block | Main devices | Current at tt |
 |---|---|---|
 | bias | beta multiplier, unit PMOS 4/4 um and NMOS 2/4 um, rppd 4 x 57.5 um, DC start-up kick and a boost released at the working point | 4.8 uA |
-| ea | tail 8 uA, input pair 2 x 24/3 um, fold sinks 18/12 um, wide-swing PMOS cascode load, line feed-forward with Cff 2.4 pF (cap_cmim 22 by 72 um) into a common-gate NMOS with a matched twin, half an nb unit each | 18.9 uA |
+| ea | tail 8 uA, input pair 2 x 24/3 um, fold sinks 17.25/12 um, wide-swing PMOS cascode load, line feed-forward with Cff 1.6 pF into a common-gate NMOS and Crise 0.53 pF through a PMOS diode copied three times into the load | 18.8 uA |
 | buffer | PMOS follower 40/0.4 um on its own n-well, ten pb units | 19.8 uA |
 | miller | Rz 15.7 kOhm (rppd 1/61 um), Cc 3.2 pF (cap_cmim 46.2 um square) | none |
 | divider | 26 rppd units of 9.2 kOhm, fb at 13/26, pgr at 14/26, pgf at 16/26, a dummy at each end | 5.0 uA |
@@ -58,6 +70,7 @@ The block currents are the shares that the iq_shares bench prints at tt on the s
 | cout | 18 cap_cmim units of 74.5 um square, 99,900 um2, 150 pF | none |
 | pgood | PMOS pair 20/1 um with cross-coupled load, gain stage, NAND with the hold latch, replica of 1/30 of the pass | 4.8 uA |
 | uvlo | PMOS and NMOS diodes with a 1.1 MOhm rppd string, density-step comparator, start pulse, enable NAND | 3.5 uA |
+| boost | 4 pF cap_cmim into a class-AB common-gate pair at 0.25 uA a side, cross-coupled keepers, droop pull-down of eight times with a load-dependent cascode, release pull-up of 130 times, hold until ready and release arming | 1.8 uA |
 
 The uvlo current is on_ua of the uvlo bench at tt (`signoff sim signoff/homeward_rail.toml uvlo --corner tt`, schematic), and 4.9 uA at fast_hot. With it the iq bench reads 96.9 uA for the whole macro at tt on the extracted core, in the run of the table below.
 
@@ -68,6 +81,16 @@ The output capacitor takes 18 MIM devices, each just under the kit's 5625 um2 li
 The amplifier compares fb, half of VOUT, with VREF. The follower shifts the amplifier output up by 0.6 to 0.8 V onto the pass gate, and the pass device supplies the load. The loop crosses unity gain at 0.60 to 1.12 MHz over the loads and corners without domain capacitance (stb bench in the CI run, extracted core), with the nulling zero about four times higher, and the inner loop through the follower and the pass device is damped by Rz.
 
 PG rises when VOUT passes about 93.7% of 1.2 V, measured on the 14/26 tap, and falls only when VOUT drops to about 0.97 V, measured on the 16/26 tap. An undershoot inside the specification therefore never drops PG.
+
+## Fast transient path
+
+The main loop crosses unity gain near 1 MHz, set by the light-load output pole, so on its own it cannot follow load edges much faster than a microsecond or steps of VIN. Two additions carry the fast part of those events without static current.
+
+The boost block acts on the pass gate in both directions. A 4 pF cap_cmim feeds the slope of VOUT into a class-AB common-gate pair that rests at 0.25 uA a side. Each side is copied three times into its own path and 4.5 times into the other path as a keeper, so at rest both output mirrors sit at their rails and no current reaches the gate. When VOUT falls fast, the droop side grows, its keeper dies, and the excess is mirrored eight times into a pull-down on the gate. A PMOS cascode referred to the pass device's own density cuts the droop path back as the load grows, from 16 uA at 0.1 mA to 3 uA at 10 mA at slow_hot, since a path as strong at full load rang with the inner loop. When VOUT rises fast, the release side is mirrored 130 times into a pull-up on the gate, tens of microamperes, which outruns the buffer's 20 uA follower. The boost draws 1.2 to 2.3 uA at rest over the corners (boost bench).
+
+The boost is parked while EN is low, with its coupling node and the pair's bias at VSS, so the charge the capacitor takes when VOUT collapses at power-down never reaches the gate. Both outputs stay off after EN rises until the pgood hold releases, which marks pass conduction, and the release output for about 3 us more, so the wake-up ramp of VOUT is not taken for a load release.
+
+The amplifier's line feed-forward carries Cc dVIN/dt while VIN moves, so VOUT follows a VIN step without an input error. Cff of 1.6 pF takes its current off the source of a common-gate NMOS on the amplifier output, up to its 0.94-unit sink while VIN rises and without limit while it falls. Crise of 0.53 pF draws its current through a PMOS diode, which a threefold copy feeds into the output side of the PMOS load, without limit while VIN rises. At rest the copy supplies exactly what the common-gate device sinks, so the loads carry only the fold current and the amplifier's share of the quiescent current did not grow.
 
 ## Power-down and wake-up
 
