@@ -169,7 +169,8 @@ module homeward_rail(vin, vss, en, vref, vout, pg);
         // LINE FEED-FORWARD
         // Cff moves feed, the source of a common-gate device that takes the sink's current from the
         // amplifier output at rest, so a rise of VIN leaves the output that much less sunk, up to the
-        // sink's current. The twin on the mirror side returns the rest current. feed sits at 0 V at rest.
+        // sink's current. The push copy on the load side returns the rest current. feed sits at 0 V at
+        // rest. The second path of the circuit, Crise through its diode, is not modelled.
         I(vin, feed) <+ ddt(cff * V(vin, feed));
         I(feed, vss) <+ enabled * ff_sink;
         I(ea, feed) <+ enabled * ff_sink * pow(softplus(-V(feed, vss) / ff_slope) / ln(2), 2);
