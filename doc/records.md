@@ -1,6 +1,6 @@
 # Long records on the model
 
-These tables are written by `make records` (homeward_rail/records.py) from a run at commit ee774ba. Every figure comes from the Verilog-A model, fitted at each corner by the model bench, and none from transistors.
+These tables are written by `make records` (homeward_rail/records.py) from a run at commit 7300e8d. Every figure comes from the Verilog-A model, fitted at each corner by the model bench, and none from transistors.
 
 ## Duty cycle
 
@@ -8,10 +8,10 @@ Each of 100 cycles of 1 ms raises EN for 10 us. The domain draws 0.1 mA while EN
 
 | Corner | Average input current over the run (uA) | Least and greatest a cycle (uA) | Macro's own share (uA) | Cycles with PG high at the burst | Lowest VOUT in a burst (V) | Highest VOUT awake (V) |
 |---|---|---|---|---|---|---|
-| tt | 31.232 | 31.232 to 31.233 | 1.038 | 100 of 100 | 1.1115 | 1.3176 |
-| slow_cold | 30.874 | 30.874 to 30.874 | 0.797 | 100 of 100 | 1.1157 | 1.3187 |
-| slow_hot | 30.820 | 30.820 to 30.820 | 0.966 | 100 of 100 | 1.0877 | 1.3511 |
-| fast_hot | 31.562 | 31.562 to 31.562 | 1.372 | 100 of 100 | 1.1055 | 1.3182 |
+| tt | failed: ngspice failed in /work/main/build/records/tt/duty: doAnalyses: TRAN:  Timestep too small; time = 0.000529363, timestep = 2.5e-20: trouble with node "vsup#branch" | | | | | |
+| slow_cold | failed: ngspice failed in /work/main/build/records/slow_cold/duty: doAnalyses: TRAN:  Timestep too small; time = 0.00053901, timestep = 2.5e-20: trouble with node "vsup#branch" | | | | | |
+| slow_hot | failed: ngspice failed in /work/main/build/records/slow_hot/duty: doAnalyses: TRAN:  Timestep too small; time = 0.000529571, timestep = 2.5e-20: trouble with node "vsup#branch" | | | | | |
+| fast_hot | failed: ngspice failed in /work/main/build/records/fast_hot/duty: doAnalyses: TRAN:  Timestep too small; time = 0.000528554, timestep = 2.5e-20: trouble with node "pg" | | | | | |
 
 ## Load-step sweep
 
@@ -19,85 +19,85 @@ The load steps from 0.1 mA to each level at 10 us and back at 50 us, with both e
 
 | Corner | Step to | Edge | Undershoot (mV) | Overshoot (mV) | Load regulation (mV) |
 |---|---|---|---|---|---|
-| tt | 1mA | 100ns | 83.9 | 78.3 | 0.02 |
-| tt | 1mA | 300ns | 46.0 | 56.9 | 0.02 |
-| tt | 1mA | 1us | 22.7 | 29.5 | 0.02 |
-| tt | 1mA | 3us | 10.6 | 13.1 | 0.02 |
+| tt | 1mA | 100ns | 55.9 | 41.9 | 0.02 |
+| tt | 1mA | 300ns | 39.8 | 38.0 | 0.02 |
+| tt | 1mA | 1us | 22.4 | 29.4 | 0.02 |
+| tt | 1mA | 3us | 10.6 | 13.0 | 0.02 |
 | tt | 1mA | 10us | 4.0 | 4.6 | 0.02 |
-| tt | 2mA | 100ns | 122.5 | 117.2 | 0.02 |
-| tt | 2mA | 300ns | 69.6 | 86.2 | 0.02 |
-| tt | 2mA | 1us | 35.3 | 47.5 | 0.02 |
-| tt | 2mA | 3us | 18.0 | 23.1 | 0.02 |
+| tt | 2mA | 100ns | 90.6 | 60.3 | 0.02 |
+| tt | 2mA | 300ns | 60.1 | 48.6 | 0.02 |
+| tt | 2mA | 1us | 32.8 | 43.7 | 0.02 |
+| tt | 2mA | 3us | 18.3 | 23.0 | 0.02 |
 | tt | 2mA | 10us | 7.5 | 8.9 | 0.02 |
-| tt | 5mA | 100ns | 192.5 | 196.1 | 0.04 |
-| tt | 5mA | 300ns | 113.5 | 140.9 | 0.04 |
-| tt | 5mA | 1us | 60.5 | 81.4 | 0.04 |
-| tt | 5mA | 3us | 32.4 | 43.4 | 0.04 |
-| tt | 5mA | 10us | 15.1 | 19.1 | 0.04 |
-| tt | 10mA | 100ns | 264.6 | 296.4 | 0.05 |
-| tt | 10mA | 300ns | 159.3 | 203.0 | 0.05 |
-| tt | 10mA | 1us | 88.1 | 117.7 | 0.05 |
-| tt | 10mA | 3us | 48.5 | 65.6 | 0.05 |
-| tt | 10mA | 10us | 24.1 | 31.5 | 0.05 |
-| slow_cold | 1mA | 100ns | 79.6 | 73.8 | 0.02 |
-| slow_cold | 1mA | 300ns | 44.3 | 55.0 | 0.02 |
-| slow_cold | 1mA | 1us | 22.3 | 29.7 | 0.02 |
-| slow_cold | 1mA | 3us | 10.7 | 13.5 | 0.02 |
+| tt | 5mA | 100ns | 159.6 | 70.6 | 0.04 |
+| tt | 5mA | 300ns | 101.1 | 67.4 | 0.04 |
+| tt | 5mA | 1us | 52.5 | 59.2 | 0.04 |
+| tt | 5mA | 3us | 30.4 | 42.8 | 0.04 |
+| tt | 5mA | 10us | 15.5 | 19.1 | 0.04 |
+| tt | 10mA | 100ns | 234.2 | 131.1 | 0.05 |
+| tt | 10mA | 300ns | 143.0 | 96.8 | 0.05 |
+| tt | 10mA | 1us | 77.4 | 77.5 | 0.05 |
+| tt | 10mA | 3us | 43.0 | 53.3 | 0.05 |
+| tt | 10mA | 10us | 23.5 | 31.4 | 0.05 |
+| slow_cold | 1mA | 100ns | 53.9 | 36.5 | 0.02 |
+| slow_cold | 1mA | 300ns | 37.3 | 35.2 | 0.02 |
+| slow_cold | 1mA | 1us | 21.2 | 29.6 | 0.02 |
+| slow_cold | 1mA | 3us | 11.0 | 13.4 | 0.02 |
 | slow_cold | 1mA | 10us | 4.2 | 4.9 | 0.02 |
-| slow_cold | 2mA | 100ns | 116.5 | 111.4 | 0.02 |
-| slow_cold | 2mA | 300ns | 65.9 | 83.6 | 0.02 |
-| slow_cold | 2mA | 1us | 34.6 | 47.5 | 0.02 |
-| slow_cold | 2mA | 3us | 17.9 | 23.5 | 0.02 |
+| slow_cold | 2mA | 100ns | 84.4 | 62.3 | 0.02 |
+| slow_cold | 2mA | 300ns | 57.7 | 46.5 | 0.02 |
+| slow_cold | 2mA | 1us | 31.3 | 40.3 | 0.02 |
+| slow_cold | 2mA | 3us | 17.5 | 23.4 | 0.02 |
 | slow_cold | 2mA | 10us | 7.6 | 9.3 | 0.02 |
-| slow_cold | 5mA | 100ns | 184.4 | 191.1 | 0.04 |
-| slow_cold | 5mA | 300ns | 108.1 | 138.8 | 0.04 |
-| slow_cold | 5mA | 1us | 57.3 | 81.3 | 0.04 |
-| slow_cold | 5mA | 3us | 31.7 | 43.6 | 0.04 |
+| slow_cold | 5mA | 100ns | 165.2 | 82.1 | 0.04 |
+| slow_cold | 5mA | 300ns | 101.8 | 67.8 | 0.04 |
+| slow_cold | 5mA | 1us | 51.0 | 57.5 | 0.04 |
+| slow_cold | 5mA | 3us | 28.9 | 41.8 | 0.04 |
 | slow_cold | 5mA | 10us | 15.1 | 19.5 | 0.04 |
-| slow_cold | 10mA | 100ns | 254.2 | 300.7 | 0.05 |
-| slow_cold | 10mA | 300ns | 152.9 | 204.0 | 0.05 |
-| slow_cold | 10mA | 1us | 83.6 | 118.7 | 0.05 |
-| slow_cold | 10mA | 3us | 46.6 | 65.6 | 0.05 |
-| slow_cold | 10mA | 10us | 23.7 | 31.8 | 0.05 |
-| slow_hot | 1mA | 100ns | 106.7 | 93.9 | 0.03 |
-| slow_hot | 1mA | 300ns | 60.6 | 72.2 | 0.03 |
-| slow_hot | 1mA | 1us | 31.2 | 40.6 | 0.03 |
-| slow_hot | 1mA | 3us | 15.1 | 18.8 | 0.03 |
-| slow_hot | 1mA | 10us | 6.0 | 6.9 | 0.03 |
-| slow_hot | 2mA | 100ns | 152.6 | 138.6 | 0.04 |
-| slow_hot | 2mA | 300ns | 89.5 | 107.5 | 0.04 |
-| slow_hot | 2mA | 1us | 47.6 | 63.8 | 0.04 |
-| slow_hot | 2mA | 3us | 25.1 | 32.4 | 0.04 |
+| slow_cold | 10mA | 100ns | 238.1 | 116.6 | 0.05 |
+| slow_cold | 10mA | 300ns | 146.5 | 97.5 | 0.05 |
+| slow_cold | 10mA | 1us | 73.9 | 77.9 | 0.05 |
+| slow_cold | 10mA | 3us | 41.5 | 52.9 | 0.05 |
+| slow_cold | 10mA | 10us | 22.3 | 31.7 | 0.05 |
+| slow_hot | 1mA | 100ns | 76.7 | 43.3 | 0.02 |
+| slow_hot | 1mA | 300ns | 53.8 | 43.7 | 0.02 |
+| slow_hot | 1mA | 1us | 31.1 | 40.5 | 0.02 |
+| slow_hot | 1mA | 3us | 15.1 | 18.8 | 0.02 |
+| slow_hot | 1mA | 10us | 5.9 | 6.9 | 0.02 |
+| slow_hot | 2mA | 100ns | 114.2 | 70.9 | 0.04 |
+| slow_hot | 2mA | 300ns | 77.4 | 55.8 | 0.04 |
+| slow_hot | 2mA | 1us | 44.6 | 52.4 | 0.04 |
+| slow_hot | 2mA | 3us | 25.4 | 32.3 | 0.04 |
 | slow_hot | 2mA | 10us | 10.8 | 13.1 | 0.04 |
-| slow_hot | 5mA | 100ns | 235.0 | 226.5 | 0.06 |
-| slow_hot | 5mA | 300ns | 142.3 | 172.5 | 0.06 |
-| slow_hot | 5mA | 1us | 78.4 | 106.2 | 0.06 |
-| slow_hot | 5mA | 3us | 43.9 | 58.8 | 0.06 |
-| slow_hot | 5mA | 10us | 21.2 | 27.1 | 0.06 |
-| slow_hot | 10mA | 100ns | 318.4 | 338.4 | 0.08 |
-| slow_hot | 10mA | 300ns | 196.6 | 244.7 | 0.08 |
-| slow_hot | 10mA | 1us | 111.7 | 150.9 | 0.08 |
-| slow_hot | 10mA | 3us | 63.8 | 86.9 | 0.08 |
-| slow_hot | 10mA | 10us | 33.0 | 43.5 | 0.08 |
-| fast_hot | 1mA | 100ns | 89.8 | 84.3 | 0.03 |
-| fast_hot | 1mA | 300ns | 48.9 | 59.0 | 0.03 |
-| fast_hot | 1mA | 1us | 23.2 | 29.0 | 0.03 |
+| slow_hot | 5mA | 100ns | 190.9 | 83.6 | 0.05 |
+| slow_hot | 5mA | 300ns | 122.6 | 75.8 | 0.05 |
+| slow_hot | 5mA | 1us | 69.4 | 70.8 | 0.05 |
+| slow_hot | 5mA | 3us | 41.6 | 52.6 | 0.05 |
+| slow_hot | 5mA | 10us | 21.3 | 27.1 | 0.05 |
+| slow_hot | 10mA | 100ns | 282.6 | 122.1 | 0.07 |
+| slow_hot | 10mA | 300ns | 180.3 | 99.0 | 0.07 |
+| slow_hot | 10mA | 1us | 99.8 | 100.0 | 0.07 |
+| slow_hot | 10mA | 3us | 57.5 | 65.3 | 0.07 |
+| slow_hot | 10mA | 10us | 32.6 | 43.3 | 0.07 |
+| fast_hot | 1mA | 100ns | 61.9 | 46.8 | 0.03 |
+| fast_hot | 1mA | 300ns | 43.9 | 42.5 | 0.03 |
+| fast_hot | 1mA | 1us | 23.5 | 28.9 | 0.03 |
 | fast_hot | 1mA | 3us | 10.5 | 12.5 | 0.03 |
 | fast_hot | 1mA | 10us | 3.9 | 4.3 | 0.03 |
-| fast_hot | 2mA | 100ns | 131.1 | 125.5 | 0.04 |
-| fast_hot | 2mA | 300ns | 74.5 | 89.5 | 0.04 |
-| fast_hot | 2mA | 1us | 37.2 | 47.5 | 0.04 |
-| fast_hot | 2mA | 3us | 18.2 | 22.5 | 0.04 |
+| fast_hot | 2mA | 100ns | 101.6 | 54.5 | 0.04 |
+| fast_hot | 2mA | 300ns | 62.9 | 51.3 | 0.04 |
+| fast_hot | 2mA | 1us | 35.4 | 46.9 | 0.04 |
+| fast_hot | 2mA | 3us | 18.1 | 22.5 | 0.04 |
 | fast_hot | 2mA | 10us | 7.3 | 8.5 | 0.04 |
-| fast_hot | 5mA | 100ns | 203.6 | 205.4 | 0.06 |
-| fast_hot | 5mA | 300ns | 121.4 | 145.3 | 0.06 |
-| fast_hot | 5mA | 1us | 64.7 | 82.1 | 0.06 |
-| fast_hot | 5mA | 3us | 33.9 | 43.2 | 0.06 |
-| fast_hot | 5mA | 10us | 15.2 | 18.6 | 0.06 |
-| fast_hot | 10mA | 100ns | 279.8 | 298.7 | 0.08 |
-| fast_hot | 10mA | 300ns | 170.2 | 206.0 | 0.08 |
-| fast_hot | 10mA | 1us | 94.3 | 118.6 | 0.08 |
-| fast_hot | 10mA | 3us | 51.7 | 66.0 | 0.08 |
-| fast_hot | 10mA | 10us | 24.7 | 31.1 | 0.08 |
+| fast_hot | 5mA | 100ns | 180.2 | 92.6 | 0.06 |
+| fast_hot | 5mA | 300ns | 105.7 | 77.3 | 0.06 |
+| fast_hot | 5mA | 1us | 55.6 | 63.9 | 0.06 |
+| fast_hot | 5mA | 3us | 32.9 | 43.1 | 0.06 |
+| fast_hot | 5mA | 10us | 15.1 | 18.5 | 0.06 |
+| fast_hot | 10mA | 100ns | 234.8 | 129.9 | 0.08 |
+| fast_hot | 10mA | 300ns | 153.8 | 115.4 | 0.08 |
+| fast_hot | 10mA | 1us | 78.8 | 80.3 | 0.08 |
+| fast_hot | 10mA | 3us | 46.1 | 55.0 | 0.08 |
+| fast_hot | 10mA | 10us | 24.8 | 31.0 | 0.08 |
 
-All 84 records ran.
+4 of 84 records failed.
