@@ -217,18 +217,18 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
        no static output current. Tens of microamperes were needed, not the 2 uA first budgeted, because
        the buffer's follower stays on and absorbs a small gate current (doc/failures/boost_sensing.md).
      - Rows loadstep_overshoot (100 mV) and loadstep_undershoot_margin (100 mV) at every corner.
-       Met at every corner: overshoot 78.4 to 95.1 mV and undershoot 75.2 to 98.0 mV, worst at slow_hot (CI_RUN).
+       Met at every corner: overshoot 78.4 to 95.1 mV and undershoot 75.2 to 98.0 mV, worst at slow_hot (CI run of commit 07fb0ee).
    * - E2
      - The line step is set by the feed-forward's half-unit sink, which the boost cannot reach.
      - serious
      - The feed-forward has two class-A paths, each without limit in one direction: Cff of 1.6 pF into the common-gate device on the output, and Crise of 0.53 pF through a PMOS diode copied three times into the load. The diode class-AB of the plan was tried first and read 66 to 102 mV on the rising edge, since ff must rise about 0.2 V before the diode takes the excess (doc/failures/line_step.md).
-     - Rows linestep_deviation (60 mV) and linestep_pg_held at 0 and 10 mA, every corner. Met at every corner, at most 25.7 mV (slow_cold, 0 mA), with PG held (CI_RUN). It was 51 to 125 mV before.
+     - Rows linestep_deviation (60 mV) and linestep_pg_held at 0 and 10 mA, every corner. Met at every corner, at most 25.7 mV (slow_cold, 0 mA), with PG held (CI run of commit 07fb0ee). It was 51 to 125 mV before.
    * - E3
      - A 90 uA quiescent budget had no source, and cutting the bleed fails the 100 pF margin.
      - serious
      - No quiescent row tighter than the specification's. The boost rests at 1.15 to 2.32 uA with every
        branch and mirror counted, and no other block's share grew.
-     - Row quiescent at tt. IQ_STATE
+     - Row quiescent at tt. Met, 98.5 uA at tt in the CI run of commit 07fb0ee, where it read 96.9 uA before the boost. The boost rests at 1.8 uA and the amplifier at 18.8 uA against 18.9 uA before (iq_shares bench at tt, schematic).
    * - E4
      - The droop capacitor's power-down charge reaches the gate at the next EN rise.
      - serious
@@ -236,7 +236,7 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
        off until ready (the pgood hold release), and the release output for about 3 us more, so the
        wake-up ramp of VOUT is not taken for a load release (doc/failures/boost_wake_and_power_down.md).
      - Row rewake_vout_peak (1.236 V) at 0 and 10 mA with EN low for 0.2, 1 and 5 us, and row
-       power_down. Met at every corner, VOUT_PEAK_STATE. Without the release arming it read up to 1.266 V.
+       power_down. Met at every corner, at most 1.2067 V (fast_hot, 0 mA, 5 us off) in the CI run of commit 07fb0ee, with one PG edge each time. Without the release arming it read up to 1.266 V.
    * - E5
      - Drawing every leaf voids the benches whose guards read devices inside bleed, and the model
        bench's meter edits a netlist line.
@@ -268,7 +268,7 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - The load-release overshoot met its row by 0.34 mV.
      - serious
      - The boost's release path (E1), with the row tightened to 100 mV.
-     - Row loadstep_overshoot. Met with 4.9 mV to spare at slow_hot (95.1 mV, CI_RUN).
+     - Row loadstep_overshoot. Met with 4.9 mV to spare at slow_hot (95.1 mV, CI run of commit 07fb0ee).
    * - F2
      - A plain stability bench without the node shunt failed its operating point with NaN at the
        lock-out's mirror sources.
@@ -281,13 +281,15 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - dcreg converged only through ngspice's transient fallback.
      - minor
      - The same mend as F2.
-     - All 88 dcreg runs, mismatch included, converge by gmin stepping with no transient fallback.
+     - Partly. With the boost in and before the two-path feed-forward, all 88 dcreg runs converged by
+       gmin stepping. In the CI run of commit 07fb0ee one mismatch sample (slow_cold, sample 15) again
+       needed the transient fallback, with VOUT inside the rows, as one run did before the mend.
    * - F4
      - The model's wake-up was unjudged and ran up to 0.7 us late.
      - minor
      - Row model_wakeup, and the enable delay fitted as the bias start-up's mean delay
        (doc/failures/model_wake_late.md).
-     - Row model_wakeup at every corner. MODEL_WAKE_STATE
+     - Row model_wakeup at every corner. Met at every corner, the model within 5.6 to 6.8% of the transistors (model bench at commit 7300e8d).
    * - F5
      - Fast edges and line steps were outside every row.
      - serious for the domain

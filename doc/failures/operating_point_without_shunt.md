@@ -27,4 +27,4 @@ Once the boost block joined the macro, the dcreg deck without the shunt failed a
 
 ## State
 
-The mirror wells stay, since they remove the NaN. The dcreg, stb and psr benches include the node shunt again. With it and the wells, all 88 dcreg runs (four corners, two supplies, 20 mismatch samples a corner) reach their operating point by gmin stepping, with no transient fallback, where one run had needed it before (same command). The stability bench also keeps its nodeset at regulation with the pgood latch released. The datasheet's usage section names the shunt as the option an integrator's testbench must set.
+The mirror wells stay, since they remove the NaN. The dcreg, stb and psr benches include the node shunt again. With it and the wells, all 88 dcreg runs (four corners, two supplies, 20 mismatch samples a corner) reached their operating point by gmin stepping, with no transient fallback, where one run had needed it before (same command, with the boost in and before the two-path feed-forward). In the CI run of commit 07fb0ee, with the feed-forward in, one sample (slow_cold, sample 15) needed the fallback again, with VOUT inside the rows, so F3 is mended only in part. The stability bench also keeps its nodeset at regulation with the pgood latch released. The datasheet's usage section names the shunt as the option an integrator's testbench must set.
