@@ -47,7 +47,7 @@ The domain on VOUT may add up to 100 pF of its own capacitance (wells, gates, lo
 
 ## Usage in a testbench
 
-The macro's netlist is ip/homeward_rail.spice with the block files beside it, and it needs the kit's corner models and OSDI files. Two settings make its DC operating point reliable in ngspice.
+The macro's netlist is ip/homeward_rail.spice with the block files beside it, and it needs the kit's corner models and OSDI files. Two settings help its DC operating point converge in ngspice. With both, one of the 88 dcreg runs in CI still needed ngspice's transient fallback and reached the right operating point there.
 
 - Set `.option rshunt=1e12`, a 1 TOhm shunt on every node. The macro holds several self-biased and latching stages (the beta multiplier, the lock-out's comparator, the pgood latch, the boost's class-AB pair), and without the shunt ngspice's gmin and source stepping failed at tt and 3.3 V in one of our 88 dcreg runs. Its transient fallback can then land in a wrong state with VOUT at VIN, and it did so once in an earlier sweep without the shunt. The shunt conducts 1.2 pA at VOUT, which moves no figure of this datasheet.
 - A stability or AC bench that adds a second amplifier or a break in the loop should also give VOUT 1.2 V and the internal node xloop.ready a nodeset at VIN, so the pgood latch starts released, as it is after every wake-up.
@@ -84,13 +84,15 @@ PG rises when VOUT passes about 93.7% of 1.2 V, measured on the 14/26 tap, and f
 
 ## Fast transient path
 
-The main loop crosses unity gain near 1 MHz, set by the light-load output pole, so on its own it cannot follow load edges much faster than a microsecond or steps of VIN. Two additions carry the fast part of those events without static current.
+The main loop crosses unity gain near 1 MHz, set by the light-load output pole, so on its own it cannot follow load edges much faster than a microsecond or steps of VIN. Two additions carry the fast part of those events with no static current at their outputs.
 
 The boost block acts on the pass gate in both directions. A 4 pF cap_cmim feeds the slope of VOUT into a class-AB common-gate pair that rests at 0.25 uA a side. Each side is copied three times into its own path and 4.5 times into the other path as a keeper, so at rest both output mirrors sit at their rails and no current reaches the gate. When VOUT falls fast, the droop side grows, its keeper dies, and the excess is mirrored eight times into a pull-down on the gate. A PMOS cascode referred to the pass device's own density cuts the droop path back as the load grows, from 16 uA at 0.1 mA to 3 uA at 10 mA at slow_hot, since a path as strong at full load rang with the inner loop. When VOUT rises fast, the release side is mirrored 130 times into a pull-up on the gate, tens of microamperes, which outruns the buffer's 20 uA follower. The boost draws 1.2 to 2.3 uA at rest over the corners (boost bench).
 
 The boost is parked while EN is low, with its coupling node and the pair's bias at VSS, so the charge the capacitor takes when VOUT collapses at power-down never reaches the gate. Both outputs stay off after EN rises until the pgood hold releases, which marks pass conduction, and the release output for about 3 us more, so the wake-up ramp of VOUT is not taken for a load release.
 
 The amplifier's line feed-forward carries Cc dVIN/dt while VIN moves, so VOUT follows a VIN step without an input error. Cff of 1.6 pF takes its current off the source of a common-gate NMOS on the amplifier output, up to its 0.94-unit sink while VIN rises and without limit while it falls. Crise of 0.53 pF draws its current through a PMOS diode, which a threefold copy feeds into the output side of the PMOS load, without limit while VIN rises. At rest the copy supplies exactly what the common-gate device sinks, so the loads carry only the fold current and the amplifier's share of the quiescent current did not grow.
+
+With both in, the 0.1 to 10 mA step with 1 us edges undershoots by 75.2 to 98.0 mV and overshoots by 78.4 to 95.1 mV on release, where the overshoot read up to 149.7 mV before, and a VIN step between 2.5 and 3.3 V in 1 us moves VOUT by 8.0 to 25.7 mV at 0 and 10 mA, where it moved up to 125 mV before (CI run, extracted core). With 100 ns load edges the boost is too slow at full load, as the known limits say.
 
 ## Power-down and wake-up
 
