@@ -295,3 +295,8 @@ extraction with the rest on the schematic, which is how ``signoff run`` runs eve
      - serious for the domain
      - The faststep and linestep benches and their rows.
      - faststep: overshoot 130.5 to 176.1 mV and PG held, met; undershoot 222.6 to 268.9 mV against 200 mV and the ring ratio miss, both in signoff/pending with nine recorded attempts (doc/failures/boost_fast_droop.md). linestep: met, see E2.
+   * - F6
+     - PG stays high on a 2 us VIN fall, and a first wake after power-on is slower than the wakeup bench's.
+     - minor
+     - The datasheet and README state both limits.
+     - Runs outside the project's benches, extracted core.

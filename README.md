@@ -1,6 +1,6 @@
 # Homeward-Rail
 
-Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2. It regulates a 2.5 to 3.3 V battery-side rail to 1.2 V at 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and from power-down it reaches regulation with PG high in under 4 us with the core drawn and extracted, so firmware can duty-cycle an always-on sensor domain.
+Homeward-Rail is an output-capacitorless LDO hard macro on IHP SG13G2. It regulates a 2.5 to 3.3 V battery-side rail to 1.2 V at 0 to 10 mA, with 150 pF of on-chip MIM capacitance and no external capacitor. EN powers it down, and from the DC operating point with VIN present and EN low it reaches regulation with PG high in under 4 us with the core drawn and extracted, so firmware can duty-cycle an always-on sensor domain. The first wake after a power-on with EN held low is slower at every corner, because the amplifier's floating nodes start where the VIN ramp left them.
 
 The circuit is the three-stage capless regulator: a PMOS-input folded-cascode error amplifier, a PMOS source follower on the pass gate, and a multi-finger PMOS pass device, with Miller compensation from the amplifier output to VOUT through a nulling resistor and an always-on bleed. A VIN lock-out, free of VREF, holds every block off until VIN passes about 2.1 V. A fast transient path carries what the loop is too slow for: the boost block pulls the pass gate down on a fast fall of VOUT and up on a fast rise, with no static output current, and a two-path feed-forward in the amplifier carries the Miller current of a VIN step. Every device is sg13_hv. The datasheet is doc/datasheet.md.
 

@@ -39,7 +39,7 @@ Beyond the original, a fast transient path (below) carries load edges and VIN st
 | EN | input | CMOS to VIN | high regulates, low powers down; it must be driven to the VIN level, and may be tied to VIN |
 | VREF | input | 0.6 V | reference from the chip's bandgap; draws only gate leakage; must be within tolerance whenever the lock-out releases |
 | VOUT | output | 1.2 V, 0 to 10 mA | regulated rail, at 0 V in power-down; at most 100 pF of domain capacitance |
-| PG | output | CMOS to VIN | high while VOUT is regulated; low in power-down and while VIN is below the lock-out threshold |
+| PG | output | CMOS to VIN | high while VOUT is regulated; low in power-down and while VIN is below the lock-out threshold, on VIN ramps of 10 us and slower between 0 V and the supply; a 2 us VIN fall leaves it high after VOUT has left regulation |
 
 Where EN is tied to VIN, VREF must be valid before VIN reaches 1.90 V, the lowest rising threshold of the lock-out. VOUT and the PG thresholds follow VREF, so a reference that lags VIN would let the macro regulate to twice a low VREF with PG high.
 
@@ -98,7 +98,7 @@ With both in, the 0.1 to 10 mA step with 1 us edges undershoots by 75.2 to 98.0 
 
 With EN low, pb is pulled to VIN and nb to VSS, so every current source is off. The amplifier output and the pass gate are pulled to VIN, VOUT falls to 0 V through the divider and the load, and PG is low. The input current is then leakage, at most 74 nA at fast_hot.
 
-When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output down until the pass conducts, and VOUT ramps at the slew rate set by Cc. PG is held low until a replica of the pass device conducts about 10 uA, then follows its comparator. VOUT is within 2% with PG high 1.65 to 3.83 us after EN rises at 1 mA. Where the domain starts its work at PG's rising edge with a 0.1 to 10 mA step in 1 us, PG stays high and VOUT stays above 1.087 V (wakestep bench, worst at slow_hot).
+When EN rises, the bias starts in 1.0 to 1.9 us, the amplifier slews its output down until the pass conducts, and VOUT ramps at the slew rate set by Cc. PG is held low until a replica of the pass device conducts about 10 uA, then follows its comparator. VOUT is within 2% with PG high 1.65 to 3.83 us after EN rises at 1 mA, in the wakeup bench, which starts from the DC operating point with VIN present and EN low. The first wake after a power-on with EN held low is slower at every corner, because the amplifier's floating nodes start where the VIN ramp left them (runs outside the project's benches, extracted core). Where the domain starts its work at PG's rising edge with a 0.1 to 10 mA step in 1 us, PG stays high and VOUT stays above 1.087 V (wakestep bench, worst at slow_hot).
 
 ## VIN lock-out and power-on
 
@@ -122,7 +122,7 @@ The lock-out figures come from the uvlo bench, which drives the real ena and enb
 
 The thresholds are lowest at fast_cold_high_rc and highest at slow_hot. The EN rise is slowest where the rising threshold is highest against a 2.5 V supply. The table was run before the mirror devices moved into wells tied to their sources. With the wells, the same nine corners give a rising threshold of 1.930 to 2.405 V, a falling threshold of at least 1.814 V, a hysteresis of at least 0.115 V and an EN rise of at most 0.283 us (slow_low_rc), so every lock-out row now holds at the crossed corners too (doc/failures/uvlo_false_trips.md).
 
-The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 6 --corner tt,slow_cold,slow_hot,fast_hot`, extracted core), before the boost and the two-path feed-forward. PG rose once in every case and never went high with VOUT under 1.10 V. With both in, the CI run reads a highest VOUT of at most 1.2007 V (fast_hot, 10 us), a lowest VOUT on the falling ramp of at least 1.1969 V, and regulation 2.97 to 6.54 us after VIN passes the threshold.
+The poweron figures come from the poweron bench, with EN tied to VIN through 1 kOhm, VREF rising with VIN and valid from 1.5 V, 1 mA, and VIN ramped from 0 V and back at the same rate (`signoff sim signoff/homeward_rail.toml poweron -j 6 --corner tt,slow_cold,slow_hot,fast_hot`, extracted core), before the boost and the two-path feed-forward. PG rose once in every case and never went high with VOUT under 1.10 V. With both in, the CI run reads a highest VOUT of at most 1.2007 V (fast_hot, 10 us), a lowest VOUT on the falling ramp of at least 1.1969 V, and regulation 2.97 to 6.54 us after VIN passes the threshold. PG follows the lock-out and VOUT down on VIN ramps of 10 us and slower. A VIN fall from the supply to 0 V in 2 us fails this, because the lock-out does not react, and PG stays high after VOUT has left regulation until VIN is far below the lock-out threshold (runs outside the project's benches, extracted core).
 
 | Corner | Ramp | Highest VOUT (V) | Lowest VOUT while VIN falls to 2.5 V (V) | VIN at threshold to regulation with PG high (us) |
 |---|---|---|---|---|
@@ -281,6 +281,6 @@ The curves come from `make plots` at commit 07fb0ee, which runs the stb, loadste
 - The boost loop has no 0 dB crossing at rest, since both paths are off there, so row boost_phase_margin reads 180 deg and says nothing about an event. The faststep ring row is the check on the boost in action.
 - The load-release overshoot meets its 100 mV row with 4.9 mV to spare at slow_hot (95.07 mV) and the undershoot its 100 mV row with 2.0 mV to spare (97.95 mV), on the extracted core.
 - The quiescent current at tt is 98.5 uA against 100 uA, with the boost's 1.7 uA included. At fast_hot it is higher, since the specification limits it at typical only.
-- The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. PG stayed honest in every poweron case.
+- The lock-out reads its threshold late on fast ramps: with VIN ramped over 10 us to 3.3 V and back, by up to 0.22 V on the way up and 0.24 V on the way down. This was measured on the block alone with plain ngspice while it was designed. On a 2 us VIN fall it does not react at all, and PG stays high after VOUT has left regulation, so the pin table gives PG for VIN ramps of 10 us and slower.
 - Every bench of the whole macro needs the node shunt of the usage section. In the CI run one dcreg mismatch sample (slow_cold, sample 15) and the ea and bias benches at one point each still reached their operating point through ngspice's transient fallback, with figures inside their rows.
 - The model's duty-cycle record stops after the first power-down (doc/failures/model_duty_record.md), and its overshoot at fast_hot lies 16.4% under the transistors', against the 20% row.
